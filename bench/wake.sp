@@ -1,0 +1,54 @@
+* wake-up from power-down with the cell at rest, both polarities
+.include ip/afe.spice
+.param rwe = 0.30
+.param icell = 1.2u
+
+* supplies
+VAVDD AVDD 0 {avdd}
+VDVDD DVDD 0 {vdd}
+
+* power-down released at 5 us with a real edge
+VPD pd_drive 0 pwl(0 {vdd} 5u {vdd} 5.002u 0)
+RPD pd_drive PD 1k
+
+* bench reference current from its own supply
+VREFSUP refsup 0 {avdd}
+IREF refsup IREF_PIN 1u
+RREF refsup IREF_PIN 100Meg
+VIREF IREF_PIN IREF 0
+
+* cell potential input at V_WE
+VVIN vin_drive 0 {rwe*avdd}
+RVIN vin_drive VIN 10k
+
+* Randles cell, ammeter in series with WE
+RS CE RE 10k
+RCT RE WE_CELL 650k
+CDL RE WE_CELL 1n
+VWE_AMMETER WE WE_CELL 0
+
+* cell current through 10 Mohm
+VINJ inj_drive 0 {rwe*avdd - icell*10Meg}
+RINJ inj_drive WE_CELL 10Meg
+
+Xafe CE RE WE VIN IREF PD CKP CKN AVDD DVDD 0 afe
+CCKP CKP 0 42f
+CCKN CKN 0 42f
+
+* cell at rest: electrodes and Cdl at 0 V
+.ic v(CE)=0 v(RE)=0 v(WE_CELL)=0 v(WE)=0
+
+.control
+set wr_singlescale
+set wr_vecnames
+save CKP CKN RE WE_CELL
+alterparam icell = 1.2u
+reset
+tran 20n 250u uic
+wrdata wake_pos.txt v(CKP) v(CKN) v(WE_CELL,RE)
+alterparam icell = -1.2u
+reset
+tran 20n 250u uic
+wrdata wake_neg.txt v(CKP) v(CKN) v(WE_CELL,RE)
+.endc
+.end
