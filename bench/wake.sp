@@ -38,6 +38,10 @@ CCKN CKN 0 42f
 * cell at rest: electrodes and Cdl at 0 V
 .ic v(CE)=0 v(RE)=0 v(WE_CELL)=0 v(WE)=0
 
+* Default reltol leaves about 1% of numerical period jitter, which the 0.5% band
+* can't tell from settling, so the rings are integrated at reltol = 1e-4.
+.option reltol=1e-4
+
 .control
 set wr_singlescale
 set wr_vecnames

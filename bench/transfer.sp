@@ -1,0 +1,61 @@
+transfer: ring frequencies against the cell current, whole analog chain
+.include ip/afe.spice
+.param rwe=0.3333 icell=0 cclk=42.2f
+
+* supplies
+Vavdd avdd 0 {avdd}
+Vdvdd dvdd 0 {vdd}
+
+* awake and settled: PD held low
+Vpd pd_drive 0 0
+Rpd pd_drive pd 1k
+
+* bench reference current from its own supply
+Vrefsup refsup 0 {avdd}
+Iref refsup iref_pin 1u
+Rref refsup iref_pin 100meg
+Viref iref_pin iref 0
+
+* cell potential input at V_WE, so V_cell is near 0
+Vvin vin_drive 0 {rwe*avdd}
+Rvin vin_drive vin 10k
+
+* Randles cell, ammeter in series with WE
+Rs ce re 10k
+Rct re we_cell 650k
+Cdl re we_cell 1n
+Vam we we_cell 0
+
+* injection through 10 Mohm, so that the WE pin carries about icell
+Vinj inj_drive 0 {rwe*avdd - icell*10meg}
+Rinj inj_drive we_cell 10meg
+
+Xafe ce re we vin iref pd ckp ckn avdd dvdd 0 afe
+
+* counter clock pins, 18 dfrtp_1 at 1.788 fF plus 10 fF of wire
+Cckp ckp 0 {cclk}
+Cckn ckn 0 {cclk}
+
+* The operating point is the settled channel (RDY high, loops closed, Cdl and
+* both ring filters at their final values), so each point needs no wake. The
+* rings leave their DC balance point within the first microsecond.
+* Default reltol leaves about 1% of numerical period jitter and biases the mean
+* frequency by up to 0.5%, so the ring runs are integrated at reltol = 1e-4.
+.option reltol=1e-4
+
+.save v(ckp) v(ckn) i(vam)
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+let point = 0
+foreach current -1.2u -0.9u -0.6u -0.3u 0 0.3u 0.6u 0.9u 1.2u
+  alterparam icell=$current
+  reset
+  tran 20n 12u 0.5u
+  let icell = i(vam)
+  wrdata point{$&point}.txt v(ckp) v(ckn) icell
+  let point = point + 1
+end
+.endc
+.end

@@ -1,0 +1,7 @@
+* Ring pair of the converter
+.include ring.spice
+
+.subckt cco IP IN EN RDY CKP CKN DVDD VSS
+XP IP EN RDY CKP DVDD VSS ring
+XN IN EN RDY CKN DVDD VSS ring
+.ends cco

@@ -1,0 +1,94 @@
+"""Span, INL and offset of the ring pair from one waveform file per current point."""
+
+import glob
+import os
+import re
+import sys
+
+import numpy as np
+
+from measure import waves
+
+LEAST_PERIODS = 10
+
+
+def ring_frequency(time, clock):
+    """Mean frequency of one ring output, crossing at the middle of its own swing."""
+    level = 0.5 * (np.min(clock) + np.max(clock))
+    if np.max(clock) - np.min(clock) < 0.1:
+        raise waves.MeasureError("the ring output does not switch")
+    edges = waves.crossings(time, clock, level, "rise")
+    return waves.frequency(edges, least=LEAST_PERIODS)
+
+
+def point(path):
+    """(I_cell, f_P, f_N) of one point file: I_cell in A as the window's mean, frequencies in Hz."""
+    data = waves.read(path)
+    time = waves.column(data, "time")
+    current = float(np.mean(waves.column(data, "icell")))
+    try:
+        high = ring_frequency(time, waves.column(data, "v(ckp)"))
+        low = ring_frequency(time, waves.column(data, "v(ckn)"))
+    except waves.MeasureError as error:
+        raise waves.MeasureError(f"{path}: {error}") from None
+    return current, high, low
+
+
+def figures(points):
+    """span_mhz, inl_pct and offset_na from points listed in injection order.
+
+    The middle point is the one with no injected current, so the count must be odd.
+    """
+    if len(points) < 3 or len(points) % 2 == 0:
+        raise waves.MeasureError(f"{len(points)} points; an odd number of 3 or more is needed")
+    current = np.array([p[0] for p in points])
+    difference = np.array([p[1] - p[2] for p in points])
+    if np.any(np.diff(current) <= 0):
+        raise waves.MeasureError("the measured currents do not rise with the injected ones")
+
+    span = difference[-1] - difference[0]
+    if span <= 0:
+        raise waves.MeasureError(f"the differential frequency falls with the current (span {span * 1e-6:.4g} MHz)")
+    gain = span / (current[-1] - current[0])
+    line = difference[0] + gain * (current - current[0])
+    inl = np.max(np.abs(difference - line)) / span * 100
+
+    # Offset: the zero-injection point referred to the input through the end-point gain,
+    # less the current that the ammeter reads there.
+    middle = len(points) // 2
+    offset = difference[middle] / gain - current[middle]
+    return {"span_mhz": span * 1e-6, "inl_pct": inl, "offset_na": offset * 1e9}
+
+
+def point_files(folder):
+    paths = glob.glob(os.path.join(folder, "point*.txt"))
+    numbered = []
+    for path in paths:
+        match = re.fullmatch(r"point(\d+)\.txt", os.path.basename(path))
+        if match:
+            numbered.append((int(match[1]), path))
+    if not numbered:
+        raise waves.MeasureError(f"no point files in {folder}")
+    numbered.sort()
+    if [n for n, _ in numbered] != list(range(len(numbered))):
+        raise waves.MeasureError(f"point files in {folder} are not numbered 0 to {len(numbered) - 1}")
+    return [path for _, path in numbered]
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise waves.MeasureError("SIGNOFF_DIR is not set")
+    points = [point(path) for path in point_files(folder)]
+    for n, (current, high, low) in enumerate(points):
+        print(f"point {n}: I_cell {current * 1e9:.2f} nA, f_P {high * 1e-6:.5f} MHz, f_N {low * 1e-6:.5f} MHz")
+    for name, value in figures(points).items():
+        waves.report(name, value)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except waves.MeasureError as error:
+        print(f"transfer: {error}", file=sys.stderr)
+        sys.exit(1)
