@@ -1,0 +1,129 @@
+"""Codes of the chan bench against the ring edges counted in their windows."""
+
+import os
+import sys
+
+import numpy as np
+
+from measure import waves
+from measure.waves import MeasureError
+
+# FS rising edges are numbered from 1 after PD falls, and window k runs from
+# edge k to edge k+1. conv presents the code of window k at edge k+2.
+FIRST_VALID = 3
+STEP_WINDOW = 6
+LAST_WINDOW = 8
+
+# The code and VALID are read this long after the FS edge that presents them.
+READ_DELAY = 1e-6
+
+# The bench records VALID and the code bits as 0 and 1 V.
+LOGIC_LEVEL = 0.5
+
+
+def signed(word):
+    """A 16-bit two's complement word, read from its weighted sum of bits."""
+    word = int(round(word))
+    if not 0 <= word < 1 << 16:
+        raise MeasureError(f"code word {word} is not 16 bits")
+    return word - (1 << 16) if word >= 1 << 15 else word
+
+
+def value_at(time, value, at):
+    """The recorded value at the first sample at or after a time."""
+    index = np.searchsorted(time, at)
+    if index >= time.size:
+        raise MeasureError(f"the record ends before {at * 1e6:.3f} us")
+    return value[index]
+
+
+def windows(record, vdd):
+    """Every window from the first valid one: index, code, counted edges and VALID."""
+    time = waves.column(record, "time")
+    ckp, ckn = waves.column(record, "v(ckp)"), waves.column(record, "v(ckn)")
+    fs, pd = waves.column(record, "v(fs)"), waves.column(record, "v(pd)")
+    valid, code = waves.column(record, "v(valid)"), waves.column(record, "code")
+    level = vdd / 2
+
+    if pd[0] < level:
+        raise MeasureError("PD is low at the start of the record")
+    falls = waves.crossings(time, pd, level, "fall")
+    if falls.size == 0:
+        raise MeasureError("PD never falls")
+    release = falls[0]
+    rises = waves.crossings(time, pd, level, "rise")
+    end = min([time[-1], *rises[rises > release]])
+
+    # edges[k] is FS edge k; edges[0] is a placeholder
+    edges = waves.crossings(time, fs, level, "rise")
+    edges = np.concatenate(([np.nan], edges[edges > release]))
+    ckp_edges = waves.crossings(time, ckp, level, "rise")
+    ckn_edges = waves.crossings(time, ckn, level, "rise")
+
+    if edges.size < 2:
+        raise MeasureError("no FS edge after PD falls")
+    high = np.nonzero(valid >= LOGIC_LEVEL)[0]
+    if high.size == 0:
+        raise MeasureError("VALID is never high")
+    first = time[high[0]]
+    if first < edges[1]:
+        raise MeasureError(f"VALID is high at {first * 1e6:.3f} us, before the first FS edge after PD falls")
+    presented = int(np.searchsorted(edges[1:], first, side="right"))
+    print(f"VALID rises {(first - release) * 1e6:.3f} us after PD falls")
+    if presented - 2 != FIRST_VALID:
+        raise MeasureError(f"VALID is first high on window {presented - 2}, not on window {FIRST_VALID}")
+
+    def count(edge_times, start, stop):
+        return int(np.searchsorted(edge_times, stop, side="right") - np.searchsorted(edge_times, start, side="right"))
+
+    found = []
+    for index in range(FIRST_VALID, edges.size - 2):
+        read = edges[index + 2] + READ_DELAY
+        if read > end:
+            break
+        start, stop = edges[index], edges[index + 1]
+        found.append({
+            "window": index,
+            "code": signed(value_at(time, code, read)),
+            "counted": count(ckp_edges, start, stop) - count(ckn_edges, start, stop),
+            "valid": value_at(time, valid, read) >= LOGIC_LEVEL,
+        })
+    if not found or found[-1]["window"] < LAST_WINDOW:
+        raise MeasureError(f"the record ends before the code of window {LAST_WINDOW} is presented")
+    return found
+
+
+def check(found):
+    """Raise if a later window is not valid, or a code's sign disagrees with its current."""
+    for window in found:
+        index, code = window["window"], window["code"]
+        if not window["valid"]:
+            raise MeasureError(f"VALID is low on window {index}")
+        if index < STEP_WINDOW and code <= 0:
+            raise MeasureError(f"window {index} carries +1.0 uA but reads code {code}")
+        if index > STEP_WINDOW and code >= 0:
+            raise MeasureError(f"window {index} carries -1.0 uA but reads code {code}")
+
+
+def code_error(found):
+    return max(abs(window["code"] - window["counted"]) for window in found)
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    vdd = os.environ.get("SIGNOFF_VDD")
+    try:
+        if not folder or not vdd:
+            raise MeasureError("SIGNOFF_DIR and SIGNOFF_VDD must be set")
+        found = windows(waves.read(os.path.join(folder, "chan.txt")), float(vdd))
+        for window in found:
+            print(f"window {window['window']}: code {window['code']}, counted {window['counted']}")
+        check(found)
+        waves.report("code_err_lsb", code_error(found))
+    except MeasureError as error:
+        print(f"chan: {error}", file=sys.stderr)
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()
