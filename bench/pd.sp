@@ -1,6 +1,6 @@
 * power-down current of the channel, both supplies, reference excluded
 .include ip/afe.spice
-.param rwe = 0.30
+.param rwe = {1/3}
 
 * supplies
 VAVDD AVDD 0 {avdd}
@@ -13,7 +13,7 @@ RPD pd_drive PD 1k
 * bench reference current, from its own supply so that it is not counted
 VREFSUP refsup 0 {avdd}
 IREF refsup IREF_PIN 1u
-RREF refsup IREF_PIN 100Meg
+RREF IREF_PIN 0 1G
 VIREF IREF_PIN IREF 0
 
 * cell potential input through the DAC's output resistance

@@ -1,6 +1,6 @@
 * active power of the channel at -1.2, 0 and +1.2 uA
 .include ip/afe.spice
-.param rwe = 0.30
+.param rwe = {1/3}
 .param icell = 0
 
 * supplies
@@ -14,7 +14,7 @@ RPD pd_drive PD 1k
 * bench reference current from its own supply
 VREFSUP refsup 0 {avdd}
 IREF refsup IREF_PIN 1u
-RREF refsup IREF_PIN 100Meg
+RREF IREF_PIN 0 1G
 VIREF IREF_PIN IREF 0
 
 * cell potential input at V_cell = 0

@@ -1,6 +1,6 @@
 * wake-up from power-down with the cell at rest, both polarities
 .include ip/afe.spice
-.param rwe = 0.30
+.param rwe = {1/3}
 .param icell = 1.2u
 
 * supplies
@@ -14,7 +14,7 @@ RPD pd_drive PD 1k
 * bench reference current from its own supply
 VREFSUP refsup 0 {avdd}
 IREF refsup IREF_PIN 1u
-RREF refsup IREF_PIN 100Meg
+RREF IREF_PIN 0 1G
 VIREF IREF_PIN IREF 0
 
 * cell potential input at V_WE

@@ -1,0 +1,93 @@
+Cell potential against the command, with and without forced cell current
+.include ip/afe.spice
+.param ratio = 0.3333
+
+* supplies
+Vavdd AVDD 0 {avdd}
+Vdvdd DVDD 0 {vdd}
+
+* awake: PD low through its driver, so RDY is high at the operating point
+Vpd pd_drive 0 0
+Rpd pd_drive PD 1k
+
+* bench reference current from its own supply
+Vrefsup refsup 0 {avdd}
+Iref refsup IREF 1u
+Rref refsup IREF 100Meg
+
+* V_in = ratio x AVDD - V_cell,cmd, only the first term tracking AVDD
+Vratio dac_ref 0 {ratio*avdd}
+Vcommand dac_ref vin_drive DC 0
+Rvin vin_drive VIN 10k
+
+* Randles cell, ammeter in series with WE
+Rs CE RE 10k
+Rct RE WE_CELL 650k
+Cdl RE WE_CELL 1n
+Vammeter WE WE_CELL 0
+
+* extra cell current from RE into WE, so all of it passes Rs and op1
+Iinject RE WE_CELL DC 0
+Rinject RE WE_CELL 10Meg
+
+Xafe CE RE WE VIN IREF PD CKP CKN AVDD DVDD 0 afe
+Cckp CKP 0 42f
+Cckn CKN 0 42f
+
+* RDY is held high through 10 kohm. At the operating point seq drives it high
+* anyway, so the hold carries no current (checked below), but without it the
+* solver often falls back to a short transient in which RDY is still low. Under
+* HSPICE compatibility every point is a fresh operating point, so each one is
+* also checked for both loops closed and solved again if it is not.
+Vhold hold 0 {vdd}
+Rhold hold xafe.rdy 10k
+.nodeset v(xafe.rdy)={vdd} v(xafe.en3)={avdd} v(xafe.en3b)=0 v(xafe.g)=0.85 v(WE)={ratio*avdd}
+.option itl1=1000 gminsteps=0 rshunt=1e13
+
+.control
+save WE RE VIN xafe.vwe xafe.g vammeter#branch vhold#branch
+echo " v-sweep vcell current closed" > vcell_sweep.txt
+echo " v-sweep vcell current closed" > vcell_forced.txt
+
+* window sweep with no injected current, then I_cell forced to -1.2 and
+* +1.2 uA at both window ends and at zero
+* The injection is set from the commanded V_cell: the Randles current through
+* Rct and the 10 Mohm source resistance, less the wanted cell current.
+foreach run 0 1
+  if $run eq 0
+    set name = sweep
+    set points = ( -0.7 -0.65 -0.6 -0.55 -0.5 -0.45 -0.4 -0.35 -0.3 -0.25 -0.2 -0.15 -0.1 -0.05 0 0.05 0.1 0.15 0.2 0.25 0.3 0.35 0.4 0.45 0.5 0.55 0.6 0.65 0.7 0.75 0.8 )
+    set targets = ( 0 )
+  else
+    set name = forced
+    set points = ( -0.7 0 0.8 )
+    set targets = ( -1.2u 1.2u )
+  end
+  foreach command $points
+    foreach target $targets
+      alter vcommand dc = $command
+      if $run eq 0
+        alter iinject dc = 0
+      else
+        let inject = $command * (1/650k + 1/10Meg) - $target
+        alter iinject dc = $&inject
+      end
+      set closed = 0
+      repeat 2
+        op
+        let good = abs(v(WE) - v(xafe.vwe)) lt 0.02 and abs(v(RE) - v(VIN)) lt 0.02 and v(xafe.g) gt 0.3 and abs(i(vhold)) lt 1n
+        if good
+          set closed = 1
+          break
+        end
+        option gminsteps=10
+      end
+      option gminsteps=0
+      let vcell = v(WE) - v(RE)
+      let current = i(vammeter)
+      echo "$command $&vcell $&current $closed" >> vcell_{$name}.txt
+    end
+  end
+end
+.endc
+.end

@@ -1,0 +1,45 @@
+* afe: analog top of the channel
+.include op1.spice
+.include op2.spice
+.include bias.spice
+.include steer.spice
+.include cco.spice
+.include lvlshift.spice
+.include seq.spice
+
+.subckt afe CE RE WE VIN IREF PD CKP CKN AVDD DVDD VSS
+
+* potentiostat
+Xbias IREF IB1 IB2 IB3 VCAS VWE PD3 PD3B AVDD VSS bias
+Xop1 VIN FB CE IB1 PD3 PD3B AVDD VSS op1
+Xop2 WE VWE G IB2 EN3 EN3B AVDD VSS op2
+Xsteer WE G IP IN IB3 VCAS EN3 EN3B AVDD VSS steer
+
+* converter front end and wake
+Xcco IP IN EN RDY CKP CKN DVDD VSS cco
+Xseq PD EN RDY DVDD VSS seq
+Xshift_pd PD PD3 PD3B DVDD AVDD VSS lvlshift
+Xshift_rdy RDY EN3 EN3B DVDD AVDD VSS lvlshift
+
+* RE bypass
+* The Rf-Cf corner sits near 1.4 kHz, below the cell pole of Cdl with Rs and the
+* output resistance of op1, so op1 follows CE above it.
+XRf1 RE rf1 VSS sky130_fd_pr__res_high_po w=0.35 l=1100 $ five legs of about 1.1 Mohm, 5.5 Mohm in all
+XRf2 rf1 rf2 VSS sky130_fd_pr__res_high_po w=0.35 l=1100 $ leg
+XRf3 rf2 rf3 VSS sky130_fd_pr__res_high_po w=0.35 l=1100 $ leg
+XRf4 rf3 rf4 VSS sky130_fd_pr__res_high_po w=0.35 l=1100 $ leg
+XRf5 rf4 FB VSS sky130_fd_pr__res_high_po w=0.35 l=1100 $ leg
+XCf CE FB sky130_fd_pr__cap_mim_m3_1 w=100 l=100 $ 20 pF
+
+* wire loads
+Cw_ce CE VSS 200f
+Cw_re RE VSS 200f
+Cw_we WE VSS 200f
+Cw_g G VSS 150f
+Cw_vwe VWE VSS 100f
+Cw_ip IP VSS 100f
+Cw_in IN VSS 100f
+Cw_ckp CKP VSS 50f
+Cw_ckn CKN VSS 50f
+
+.ends afe
