@@ -1,68 +1,81 @@
-steer_op: steer operating point and cascode margins
-.param icell=0 iref3=0.4u vcas=1.35
+steer_op: steer operating point and cascode margins in the whole channel
+.include ip/afe.spice
+.param rwe = {1/3}
+.param icell = 0
 
 * supplies
-Vdvdd dvdd 0 {vdd}
-Vavdd avdd 0 {avdd}
+VAVDD AVDD 0 {avdd}
+VDVDD DVDD 0 {vdd}
 
-* bias stand-ins: IB3 sink, VCAS and V_WE from the bench
-Iib ib 0 {iref3}
-Rib ib 0 1g
-Vcas vcas_src 0 {vcas}
-Rcas vcas_src vcas 10k
-Vwe vwe_src 0 {0.3*avdd}
-Rwe vwe_src vwe 10k
+* awake
+VPD pd_drive 0 0
+RPD pd_drive PD 1k
 
-* control, RDY high
-Ven3 en3_src 0 {avdd}
-Ren3 en3_src en3 10k
-Ven3b en3b_src 0 0
-Ren3b en3b_src en3b 10k
-Ven en_src 0 {vdd}
-Ren en_src en 10k
+* bench reference current
+IREF 0 IREF 1u
+RREF IREF 0 1G
 
-* OP2 stand-in holds WE at V_WE; the cell draws I_cell out of WE
-Eop2 g_src 0 we vwe 1000
-Rop2 g_src g 10k
-Vam we we_cell 0
-Icell we_cell 0 {icell}
-Rcell we_cell 0 1g
+* cell potential input at V_WE
+VVIN vin_drive 0 {rwe*avdd}
+RVIN vin_drive VIN 10k
 
-Vsupply avdd avdd_steer 0
-Xsteer we g ip in ib vcas en3 en3b avdd_steer 0 steer
-Xcco ip in en en ckp ckn dvdd 0 cco
-Cckp ckp 0 42.2f
-Cckn ckn 0 42.2f
+* Randles cell, ammeter in series with WE, cell current through 10 Mohm
+RS CE RE 10k
+RCT RE WE_CELL 650k
+CDL RE WE_CELL 1n
+VAM WE WE_CELL 0
+VINJ inj_drive 0 {rwe*avdd - icell*10Meg}
+RINJ inj_drive WE_CELL 10Meg
+
+Xafe CE RE WE VIN IREF PD CKP CKN AVDD DVDD 0 afe
+CCKP CKP 0 42f
+CCKN CKN 0 42f
+
+* Without the nodesets the solver can fall back to a transient operating point
+* with the wake timer empty and the WE path off.
+* RDY is also held high through 10 kohm. At a converged operating point seq
+* drives it high anyway and the hold carries no current.
+VHOLD rdy_hold 0 {vdd}
+RHOLD rdy_hold xafe.rdy 10k
+.nodeset v(xafe.xseq.timer)={vdd} v(xafe.rdy)={vdd} v(xafe.en)={vdd} v(xafe.en3)={avdd} v(xafe.en3b)=0
++ v(xafe.pd3)=0 v(xafe.pd3b)={avdd} v(CE)={rwe*avdd} v(RE)={rwe*avdd} v(WE)={rwe*avdd}
++ v(WE_CELL)={rwe*avdd} v(xafe.vwe)={rwe*avdd}
 
 .control
-set num_threads=1
 let least = 10
+let awake = 1
 foreach current -1.2u 0 1.2u
-  alterparam icell=$current
+  alterparam icell = $current
   reset
   op
-  echo "I_cell $current"
-  print i(vam) i(vsupply) v(we) v(g) v(ip) v(in) v(xsteer.x) v(xsteer.dm) v(xsteer.dn) v(xsteer.dp) v(xsteer.vpn) v(ib) v(xsteer.vpb) v(xsteer.vpcs)
+  echo "I_cell $current: ammeter $&i(vam) A, G $&v(xafe.g) V, VCAS $&v(xafe.vcas) V, RDY $&v(xafe.rdy) V"
+  if v(xafe.rdy) lt 0.5*v(DVDD)
+    let awake = 0
+  end
   foreach device xpb1 xpb2 xpr1 xpr2 xpr3 xpr4 xprc1 xprc2 xprc3 xprc4 xpn1 xpn2 xpnc1 xpnc2 xpo1 xpo2 xpoc1 xpoc2 xpf1 xpf2 xpf3 xpf4 xpfc1 xpfc2 xpfc3 xpfc4 xpcg
-    let vds = @m.xsteer.{$device}.msky130_fd_pr__pfet_g5v0d10v5[vds]
-    let vdsat = @m.xsteer.{$device}.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+    let vds = @m.xafe.xsteer.{$device}.msky130_fd_pr__pfet_g5v0d10v5[vds]
+    let vdsat = @m.xafe.xsteer.{$device}.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
     let margin = abs(vds) - abs(vdsat)
-    echo "margin $current $device $&vds $&vdsat $&margin"
-    if margin < least
+    echo "margin $current $device vds $&vds vdsat $&vdsat margin $&margin"
+    if margin lt least
       let least = margin
     end
   end
   foreach device xms1 xms2 xmc1 xmc2 xmn xmnc xmp xmpc
-    let vds = @m.xsteer.{$device}.msky130_fd_pr__nfet_g5v0d10v5[vds]
-    let vdsat = @m.xsteer.{$device}.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+    let vds = @m.xafe.xsteer.{$device}.msky130_fd_pr__nfet_g5v0d10v5[vds]
+    let vdsat = @m.xafe.xsteer.{$device}.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
     let margin = abs(vds) - abs(vdsat)
-    echo "margin $current $device $&vds $&vdsat $&margin"
-    if margin < least
+    echo "margin $current $device vds $&vds vdsat $&vdsat margin $&margin"
+    if margin lt least
       let least = margin
     end
   end
 end
-let min_margin_mv = least*1000
-print min_margin_mv
+if awake eq 1
+  let min_margin_mv = least*1000
+  echo "min_margin_mv = $&min_margin_mv"
+else
+  echo "steer_op: an operating point came out with RDY low; no margin printed"
+end
 .endc
 .end
