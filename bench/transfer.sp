@@ -38,7 +38,16 @@ Cckn ckn 0 {cclk}
 
 * The operating point is the settled channel (RDY high, loops closed, Cdl and
 * both ring filters at their final values), so each point needs no wake. The
-* rings leave their DC balance point within the first microsecond.
+* rings leave their DC balance point within the first microsecond. Without the
+* nodesets the solver can fall back to a transient operating point, which
+* leaves the wake timer empty and the WE path off.
+* RDY is also held high through 10 kohm. At a converged operating point seq
+* drives it high anyway and the hold carries no current.
+VHOLD rdy_hold 0 {vdd}
+RHOLD rdy_hold xafe.rdy 10k
+.nodeset v(xafe.xseq.timer)={vdd} v(xafe.rdy)={vdd} v(xafe.en)={vdd} v(xafe.en3)={avdd} v(xafe.en3b)=0
++ v(xafe.pd3)=0 v(xafe.pd3b)={avdd} v(ce)={rwe*avdd} v(re)={rwe*avdd} v(we)={rwe*avdd}
++ v(we_cell)={rwe*avdd} v(xafe.vwe)={rwe*avdd}
 * Default reltol leaves about 1% of numerical period jitter and biases the mean
 * frequency by up to 0.5%, so the ring runs are integrated at reltol = 1e-4.
 .option reltol=1e-4
