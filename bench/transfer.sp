@@ -57,11 +57,17 @@ RHOLD rdy_hold xafe.rdy 10k
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* The end points run longer because their slow ring, at 0.2 uA and below with
+* mismatch, needs over 20 us for ten periods.
 let point = 0
 foreach current -1.2u -0.9u -0.6u -0.3u 0 0.3u 0.6u 0.9u 1.2u
   alterparam icell=$current
   reset
-  tran 20n 12u 0.5u
+  if point eq 0 or point eq 8
+    tran 20n 22u 0.5u
+  else
+    tran 20n 12u 0.5u
+  end
   let icell = i(vam)
   wrdata point{$&point}.txt v(ckp) v(ckn) icell
   let point = point + 1
