@@ -4,7 +4,9 @@ RTL       := rtl/conv.sv rtl/conv_cosim.sv
 COSIM_DIR := build/cosim
 COSIM_LIB := $(COSIM_DIR)/conv_cosim.so
 
-.PHONY: all cosim test clean
+.PHONY: all cosim chan test clean
+
+CONFIGS := signoff/chan.toml
 
 all: cosim
 
@@ -20,8 +22,16 @@ $(COSIM_LIB): $(RTL)
 	@test -f $(COSIM_DIR)/.so || { cat $(COSIM_DIR)/vlnggen.log; echo "vlnggen built no library"; exit 1; }
 	mv $(COSIM_DIR)/.so $@
 
+# The whole channel at the typical corner, printing its codes
+chan: cosim
+	signoff sim signoff/chan.toml chan --corner tt
+
+# Unit tests, then every signoff configuration; signoff/pending lists what is open
 test: cosim
 	python3 -m pytest -q tests
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
 
 clean:
 	rm -rf $(COSIM_DIR)

@@ -13,3 +13,33 @@ The clock buffer of each ring used minimum-length devices (L = 0.15 um). In powe
 
 ## transfer: frequencies biased by the integration error
 With ngspice's default reltol of 1e-3, the cycle-by-cycle period of a ring at 10 MHz scattered by 1 to 3% and the mean frequency moved by up to 0.5% with the time step, which alone gave the chain an INL of 0.85% at tt. At reltol = 1e-4 the scatter falls to 0.1% and the mean settles within 0.05%. The transfer and wake benches run at reltol = 1e-4, which costs about 2.4 CPU-s per simulated microsecond of the whole channel.
+
+## steer: N input cascode in triode
+The cascode gates of the steering mirror first came from two stacked PMOS diodes. The diode-connected N input branch then left its cascode with a V_SD of 0.12 V against a V_DSsat of 0.16 V. A 1.1 Mohm res_high_po now sits under the cascode unit of the IB branch, so every mirror unit gets about 0.43 V of V_SD and the N input cascode keeps at least 337 mV at every corner.
+
+## steer: common-gate margin at ff
+With the P-side common-gate device at W/L = 4/1, its source sat too close to IP at ff and 85 C and kept only 79 mV of margin. At W/L = 1/4 it keeps at least 137 mV over the corners.
+
+## ring: DVDD current of the starving bias
+A 1:1 PMOS bias branch drew 2.56 uA per ring at 0.8 uA of ring current. The branch now runs at half the ring current. Both rings with buffers still draw about 4.1 uA at tt against the 3.7 uA budgeted, about 0.7 uW more.
+
+## op2: WE loop unstable at V_cell = -0.7 V
+When OP1 sourced the cell current, its output device had only 0.9 uA left and its output resistance rose, which lifted the WE loop gain above the RE crossover. The margin was -34 degrees at 1.2 MHz. OP1's output stage was widened from W = 20 to 30 um and OP2's zero resistor raised from 50 to 120 kohm, giving 66 to 69 degrees.
+
+## bias: VCAS too high at ss
+The first VCAS replica put the Ms drains at 0.556 V at ss and 0.1 uA per unit, above the 0.55 V window. The replica resistor legs were shortened from 1200 to 1050 um, and the drains now stay between 0.316 and 0.525 V.
+
+## Operating points falling back to a transient start
+In the HSPICE-compatible mode that signoff sets, each DC point and each AC run solves its own operating point. With seq in the channel, Newton, gmin stepping and source stepping all failed at some points. ngspice then fell back to a short transient, where the wake timer was still empty, so RDY was low and the WE path was off. The transfer bench then read I_cell of +1.36 uA where -0.9 uA was injected. The testbenches that need an awake operating point (vcell, loops, transfer, steer_op) now give nodesets and hold RDY high through 10 kohm. At a converged point the hold carries no current, and vcell, loops and steer_op check that both loops are closed. The root cause inside the combination of seq and the rest was not found.
+
+## ngspice control blocks: comparison operators
+Inside an ngspice `if` or `let`, `>` and `<` are taken as file redirection, so the first loop checks of the vcell and loops testbenches never ran. They now use `gt` and `lt`.
+
+## conv: co-simulation library named .so
+vlnggen takes the library name from the first `.v` argument, so with SystemVerilog sources it wrote a hidden file called `.so`. The Makefile renames it to conv_cosim.so and fails if it is missing.
+
+## chan: waveform files of 271 MB and a run of 14 CPU-minutes
+A transient step argument of 1 ns also set the maximum step to 1 ns, and every code bit was its own column. The bench now uses a 10 ns step argument, records the 16 code bits as one weighted column, and restores trtol to 7 with `set xtrtol=7`, because any XSPICE device makes ngspice cut trtol to 1.
+
+## chan and wake: V_in away from V_WE
+The divider ratio is 1/3, while the first testbenches drove V_in at 0.30 x AVDD. With V_in 0.11 V below V_WE, OP2 sat at its low rail, Ms was off and the N ring carried nothing. Every testbench now uses the ratio 1/3.
