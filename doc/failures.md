@@ -43,3 +43,18 @@ A transient step argument of 1 ns also set the maximum step to 1 ns, and every c
 
 ## chan and wake: V_in away from V_WE
 The divider ratio is 1/3, while the first testbenches drove V_in at 0.30 x AVDD. With V_in 0.11 V below V_WE, OP2 sat at its low rail, Ms was off and the N ring carried nothing. Every testbench now uses the ratio 1/3.
+
+## wake: 182 us against the specification's 100 us (open)
+The wake testbench at tt reads 182 us for +1.2 uA and 156 us for -1.2 uA. Two causes were found. First, the bench current flows while WE floats before RDY, so it charges Cdl by about 20 mV, and for +1.2 uA only EI_ref - I_cell = 0.4 uA is left to bring WE back, which takes about 50 us more. The N ring does not start until 95 us. Second, once the loops close, the RE loop returns to its DC value through the Rf-Cf bypass, whose time constant is Rf Cf = 110 us, and each millivolt of V_cell still moving shows at WE as Cdl dV/dt. The tail was still 0.7% at 100 us for -1.2 uA.
+
+Three attempts are recorded, all at tt. The later two judged the WE ammeter current against 0.5% of 1.2 uA (6 nA) at default reltol, which costs a third of the ring run and follows the same current that the rings see.
+
+| Attempt | Change | Last time outside the band, +1.2 / -1.2 uA |
+|---|---|---|
+| 1 | design as built, ring edges, reltol 1e-4 | 182.3 / 155.7 us |
+| 1, ammeter | the same design, WE ammeter current | 163.1 / 121.0 us |
+| 2 | Rf-Cf corner raised from 1.4 to 7.2 kHz (Rf 2.2 Mohm, Cf 10 pF) | 245.0 / 149.2 us |
+| 3a | bench current switched on at 25 us, after RDY, with the corner at 7.2 kHz | 140.0 / 113.2 us |
+| 3b | bench current switched on at 25 us, with the corner at 1.4 kHz as built | 139.5 / 134.9 us |
+
+None of them reaches 100 us, so the design is kept as built and the row stays open. The recovery is set by the potentiostat rather than by the rings. Moving the Rf-Cf corner trades the RE loop's tail against the WE loop's margin: at 14.5 kHz the WE loop kept only 40 degrees at ff.
