@@ -71,6 +71,7 @@ foreach run 0 1
       else
         let inject = $command * (1/650k + 1/10Meg) - $target
         alter iinject dc = $&inject
+        set injected = $&inject
       end
       set closed = 0
       repeat 2
@@ -83,6 +84,24 @@ foreach run 0 1
         option gminsteps=10
       end
       option gminsteps=0
+
+      * With mismatch V_cell sits a few mV off its command, so the forced
+      * current is trimmed once from the ammeter reading.
+      if $run eq 1
+        let trimmed = $injected + i(vammeter) - ( $target )
+        alter iinject dc = $&trimmed
+        set closed = 0
+        repeat 2
+          op
+          let good = abs(v(WE) - v(xafe.vwe)) lt 0.02 and abs(v(RE) - v(VIN)) lt 0.02 and v(xafe.g) gt 0.3 and abs(i(vhold)) lt 1n
+          if good
+            set closed = 1
+            break
+          end
+          option gminsteps=10
+        end
+        option gminsteps=0
+      end
       let vcell = v(WE) - v(RE)
       let current = i(vammeter)
       echo "$command $&vcell $&current $closed" >> vcell_{$name}.txt
