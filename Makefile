@@ -24,7 +24,8 @@ $(COSIM_LIB): $(RTL)
 
 # The whole channel at the typical corner, printing its codes
 chan: cosim
-	signoff sim signoff/chan.toml chan --corner tt
+	signoff sim signoff/chan.toml chan --corner tt --out build/chan_tt
+	@cat build/chan_tt/spec/chan/tt/post.log
 
 # Unit tests, then every signoff configuration; signoff/pending lists what is open
 test: cosim

@@ -21,13 +21,44 @@ I_cell is the current leaving the WE pin into the cell, positive for oxidation (
 
 ## Results
 
-Every figure below is from the schematic (ngspice on the transistor netlists with junction areas and estimated wire loads), made by `signoff run signoff/chan.toml` in the CI run recorded under "Continuous integration". No layout has been drawn yet, so nothing here is extracted, and the model's figures do not exist yet. Rows that are not met stand in signoff/pending.
+Every figure below is from the schematic (ngspice on the transistor netlists with junction areas and estimated wire loads), made by `signoff run signoff/chan.toml` in the CI run of commit 907c757 (`bash .ci/run` in a fresh clone), unless a line names another run. No layout has been drawn yet, so nothing here is extracted, and the model's figures do not exist yet. Rows that are not met stand in signoff/pending.
 
-RESULTS_TABLE
+| Row | Limit | tt | ss | ff | Testbench | Met |
+|---|---|---|---|---|---|---|
+| V_cell error, offset removed (vcell_err) | at most 10 mV | 0.53 | 0.54 | 0.62 | vcell | yes |
+| differential span for +-1.2 uA (span) | at least 5 MHz | 19.35 | 19.05 | 15.69 | transfer | yes (schematic, not yet extracted) |
+| span over 8 mismatch samples (span_mc) | at least 5 MHz | 19.00 to 19.55 | | | transfer | yes |
+| INL, end-point, % of span (inl) | at most 1% | 0.235 | 0.140 | 0.399 | transfer | yes (schematic, not yet extracted) |
+| INL over 8 mismatch samples (inl_mc) | at most 1% | 0.28 to 0.74 | | | transfer | yes |
+| wake-up to 0.5% of settled f_d (wake) | at most 100 us | 182.3 | 159.9 | 203.7 | wake | no, pending |
+| power-down current, both supplies (ipd) | at most 100 nA | 0.14 | 0.15 | 1.59 | pd | yes |
+| active power, worst of -1.2, 0, +1.2 uA (power) | at most 80 uW | 58.4 | | | power | yes |
+| code against counted ring edges (function_tt, function) | at most 2 LSB | 0 | 0 | 0 | chan | yes |
+| RE loop phase margin (pm_op1) | at least 45 deg | 92.3 | 87.7 | 93.3 | loops | yes |
+| WE loop phase margin (pm_op2) | at least 45 deg | 68.8 | 68.1 | 66.4 | loops | yes |
+| SNDR, model agreement, peak (sndr, model_agree, peak) | | | | | model | not built, pending |
+| logic testbench, reset test, flow (logic_bench, logic_reset, flow_violations, setup_slack, hold_slack) | | | | | logic, flow | not built, pending |
+| current offset, sigma of 8 samples (ioffset, reported) | none | 59 nA | | | transfer | reported |
+
+The stretch INL of 0.3% is met at tt and ss and missed at ff (0.399%). The potential offset (voffset, reported) has a sigma of 6.0 mV over 8 samples at tt, from `signoff sim signoff/chan.toml vcell --corner tt` after the forced-current trim in the vcell testbench. Further design runs: steer_op gives a least cascode margin of 175 mV at tt, 204 mV at ss, 137 mV at ff and 207 mV at ss with AVDD at 3.6 V (doc/steer_op.md), and transfer at ss with AVDD at 3.6 V gives a span of 19.01 MHz and an INL of 0.13%. The curves below are schematic runs at tt: transfer from `signoff sim signoff/chan.toml transfer --corner tt`, and wake from `signoff sim signoff/chan.toml wake --corner tt`, both drawn by doc/plots.py.
+
+![transfer](doc/transfer_tt.png)
+
+![wake](doc/wake_tt.png)
 
 CPU time of one run of each testbench (single thread):
 
-CPU_TABLE
+| Testbench | tt | ss | ff |
+|---|---|---|---|
+| vcell | 32 s | 178 s | 34 s |
+| loops | 10 s | 29 s | 9 s |
+| pd | 1 s | 1 s | 1 s |
+| power | 98 s | | |
+| transfer | 292 s | 322 s | 262 s |
+| chan | 418 s | 442 s | 366 s |
+| wake | 1183 s | 1221 s | 1090 s |
+
+These are the run times in the CI run, where at most eight single-thread runs shared eight cores, so each is close to its CPU time. The ring testbenches are integrated at reltol = 1e-4 (doc/failures.md), so wake, chan and transfer at ss exceed the 5 CPU-minute budget of a testbench run. The whole of `bash .ci/run` took 26 minutes on 8 cores.
 
 ## Running it
 
@@ -68,3 +99,22 @@ The project needs the sign-off command `signoff`, which is installed on the mach
 V_WE is AVDD / 3, so V_in must be driven as AVDD / 3 - V_cell, where only the first term tracks AVDD. OP1's input range at ss, 3.0 V, 0 C is 0.034 to 2.044 V (bench/op1_icmr.sp), which holds RE from V_WE - 0.8 V to V_WE + 0.7 V with 116 mV to spare at the bottom and 294 mV at the top.
 
 The logic presents the code of window k (FS rising edge k to edge k+1, counted from the fall of PD) at edge k+2. VALID first rises at edge 5 with window 3 and stays high until PD rises.
+
+`make chan` runs the chan testbench (afe with conv through d_cosim, FS at 20 kHz, +1.0 uA for three valid windows and then -1.0 uA) and prints each valid window's code beside the ring edges counted in it. At tt it prints:
+
+```
+VALID rises 205.001 us after PD falls
+window 3: code 414, counted 414
+window 4: code 413, counted 413
+window 5: code 412, counted 412
+window 6: code -371, counted -371
+window 7: code -410, counted -410
+window 8: code -408, counted -408
+code_err_lsb = 0
+```
+
+Window 6 holds the step from +1.0 to -1.0 uA.
+
+## Notes
+
+The d_cosim library is built by ngspice's vlnggen with Verilator; vlnggen names its output after the first `.v` source, so the Makefile renames it. Every testbench that needs an awake operating point holds RDY high through 10 kohm and gives nodesets, because ngspice otherwise falls back to a transient operating point with the wake timer empty (doc/failures.md). The plots need matplotlib (`python3 -m pip install matplotlib`), which the tests do not use.
