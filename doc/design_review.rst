@@ -35,7 +35,7 @@ First review
      - V_WE restarted from 0 V while OP2 and Ms were live, so Ms charged V_cell about 24 mV negative and the tail took 60 us.
      - blocks wake
      - seq holds RDY low for about 15 us (15.0 / 13.7 / 16.8 us at tt / ss / ff). Until then OP2 is parked, Ms and EI_ref are off and WE floats.
-     - wake from electrodes at 0 V, CI.
+     - wake from electrodes at 0 V, CI: 182 / 160 / 204 us at tt / ss / ff, not met. The float before RDY still lets the bench current charge Cdl, and the RE loop's Rf-Cf tail adds to it (doc/failures.md, listed as pending).
    * - R4
      - Waking away from rest charges Cdl through WE at EI_ref at most, which takes hundreds of microseconds.
      - blocks wake outside its stated condition
@@ -45,7 +45,7 @@ First review
      - The ring filter started from its rail and needed 8 to 9 tau of 6.3 us at ss, so wake reached 101 to 117 us.
      - blocks wake at ss
      - The filter resistor is bypassed until RDY, and tau is about 1.1 us (under 1.5 us at ss). Because EN3 follows RDY, the filter starts from the diode voltage with no ring current and settles within 8 tau after RDY.
-     - wake at ss, both polarities, CI.
+     - wake at ss, both polarities, CI. The filters no longer set the wake time: the rings follow the WE current within a few microseconds, and the tail comes from the potentiostat.
    * - R6
      - Any V_cell change after wake shows as Cdl dV/dt at WE, so an untrimmed offset settling with tau 27 us still costs 20 nA at 100 us.
      - degrades wake margin
@@ -60,7 +60,7 @@ First review
      - The first plan's benches came to about 2,200 CPU-minutes with mismatch and faults.
      - blocks every row
      - No maximum step below 1 ns, interpolated crossings, 9 transfer points, faults on the short pd bench, only measured nodes saved. The ring benches need reltol = 1e-4 (doc/failures.md), which costs about 2.4 CPU-s per simulated microsecond, so wake runs over its 5 CPU-minute budget.
-     - Each bench's CPU time at tt and ss is in the README. The whole CI run is timed.
+     - Each testbench's run time at tt, ss and ff is in the README. wake takes about 20 minutes, chan 6 to 7.5 and transfer at ss 5.4, over the 5 minute budget (listed as pending). The whole CI run took 26 minutes on 8 cores.
    * - R9
      - 4096 samples at 1 kHz hold 40.96 cycles of 10 Hz, so an ideal channel reads 23 dB.
      - blocks sndr
@@ -70,12 +70,12 @@ First review
      - 1% end-point INL leaves under 1 dB of SNDR margin.
      - degrades sndr margin
      - INL design target 0.5%.
-     - transfer at every corner, CI.
+     - transfer at every corner, CI: 0.235 / 0.140 / 0.399% at tt / ss / ff, and at most 0.74% over 8 mismatch samples.
    * - R11
      - The power table mixed operating points, leaving a 3% margin.
      - degrades power margin
      - k = 1/2 and every branch budgeted at -1.2, 0 and +1.2 uA.
-     - power at the three currents, CI (both supplies in total). An ammeter in each block's supply is not built yet.
+     - power at the three currents, CI: 58.4 uW at tt for both supplies in total. An ammeter in each block's supply is not built yet (listed as pending).
    * - R12
      - Floating electrodes drift toward a rail in power-down, and a bench that sets RE to V_in hides the recovery.
      - hides a wake failure
