@@ -89,15 +89,7 @@ def measure(folder):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        figures = measure(folder)
-        for name, value in figures.items():
-            waves.report(name, value)
-    except waves.MeasureError as error:
-        print(f"loops: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return waves.run("loops", measure)
 
 
 if __name__ == "__main__":

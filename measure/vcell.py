@@ -65,14 +65,7 @@ def measure(folder):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        for name, value in measure(folder).items():
-            waves.report(name, value)
-    except waves.MeasureError as error:
-        print(f"vcell: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return waves.run("vcell", measure)
 
 
 if __name__ == "__main__":

@@ -2,6 +2,7 @@
 
 import math
 import os
+import sys
 
 import numpy as np
 
@@ -83,3 +84,16 @@ def report(name, value):
     if value is None or not math.isfinite(value):
         raise MeasureError(f"{name} has no finite value")
     print(f"{name} = {value:.6g}")
+
+
+def run(tag, figures):
+    """Print every figure of figures(folder) from $SIGNOFF_DIR; 1 with the reason if it can't measure."""
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        values = figures(folder)
+        for name, value in values.items():
+            report(name, value)
+    except MeasureError as error:
+        print(f"{tag}: {error}", file=sys.stderr)
+        return 1
+    return 0
