@@ -2,7 +2,7 @@ RE and WE loop gains by Tian's probe at each window end
 * The loops can only be opened inside afe, so this deck repeats the wiring of
 * ip/afe.spice with a probe in series with the output of op1 (CE) and of op2 (G).
 * Keep Rf, Cf and the wire loads here equal to those in afe.
-.param ratio = 0.3333
+.param ratio = {1/3}
 .param vcell = 0
 
 * supplies
@@ -16,7 +16,7 @@ Rpd pd_drive PD 1k
 * bench reference current
 Vrefsup refsup 0 {avdd}
 Iref refsup IREF 1u
-Rref refsup IREF 100Meg
+Rref IREF 0 1G
 
 * cell potential input, ratiometric term plus the command
 Vratio dac_ref 0 {ratio*avdd}

@@ -1,6 +1,6 @@
 transfer: ring frequencies against the cell current, whole analog chain
 .include ip/afe.spice
-.param rwe=0.3333 icell=0 cclk=42.2f
+.param rwe={1/3} icell=0 cclk=42.2f
 
 * supplies
 Vavdd avdd 0 {avdd}
@@ -13,7 +13,7 @@ Rpd pd_drive pd 1k
 * bench reference current from its own supply
 Vrefsup refsup 0 {avdd}
 Iref refsup iref_pin 1u
-Rref refsup iref_pin 100meg
+Rref iref_pin 0 1g
 Viref iref_pin iref 0
 
 * cell potential input at V_WE, so V_cell is near 0

@@ -1,6 +1,6 @@
 Cell potential against the command, with and without forced cell current
 .include ip/afe.spice
-.param ratio = 0.3333
+.param ratio = {1/3}
 
 * supplies
 Vavdd AVDD 0 {avdd}
@@ -13,7 +13,7 @@ Rpd pd_drive PD 1k
 * bench reference current from its own supply
 Vrefsup refsup 0 {avdd}
 Iref refsup IREF 1u
-Rref refsup IREF 100Meg
+Rref IREF 0 1G
 
 * V_in = ratio x AVDD - V_cell,cmd, only the first term tracking AVDD
 Vratio dac_ref 0 {ratio*avdd}
