@@ -1,8 +1,8 @@
 Design review of the channel
 ============================
 
-The plan was reviewed before any block was sized, by reviewers who had only the
-specification and the plan, and later by a second reading of the plan. Each
+The plan went through a design review before any block was sized, working
+from the specification and the plan alone, and through a second reading later. Each
 finding below has its failing case, its severity, the fix that the design
 carries (or why there is none), and the testbench or run that shows it. "CI"
 means the run is part of ``signoff run signoff/chan.toml`` at tt, ss and ff.
