@@ -30,7 +30,7 @@ First review
      - The RE loop pole is Cdl with Rs plus OP1's output resistance, near 3.2 kHz, so a plain unity-gain OP1 has 33 degrees.
      - blocks pm_op1, wake
      - Rf (5.5 Mohm res_high_po) from RE and Cf (20 pF MIM) from CE to OP1's inverting input, corner near 1.4 kHz. OP1 follows CE above it.
-     - loops at both window ends with the cell current through OP1, CI. pm1_deg 92.3 / 87.7 / 93.3 at tt / ss / ff.
+     - loops at both window ends with the cell current through OP1, CI. pm1_deg 89.9 / 89.3 / 90.7 at tt / ss / ff.
    * - R3
      - V_WE restarted from 0 V while OP2 and Ms were live, so Ms charged V_cell about 24 mV negative and the tail took 60 us.
      - blocks wake
@@ -49,18 +49,18 @@ First review
    * - R6
      - Any V_cell change after wake shows as Cdl dV/dt at WE, so an untrimmed offset settling with tau 27 us still costs 20 nA at 100 us.
      - degrades wake margin
-     - Loops settle well under 20 us (crossovers of 37 and 25 kHz at tt).
+     - Loops settle well under 20 us (crossovers of 35 and 23 kHz at tt).
      - Recorded wake over 8 fixed-seed mismatch samples at tt: not built yet (listed as pending).
    * - R7
      - OP2 compensated at the largest gm of Ms lost its margin at +0.8 V, where Ms carries 0.37 uA.
      - blocks pm_op2
      - OP2 has 2.2 pF with a 120 kohm zero resistor, with the gates of Ms and its copies as the load.
-     - loops at both window ends, CI. pm2_deg 68.8 / 68.1 / 66.4 at tt / ss / ff. The recorded sweep of Ms current outside CI is not built yet.
+     - loops at both window ends, CI. pm2_deg 65.7 / 65.4 / 62.9 at tt / ss / ff. The recorded sweep of Ms current outside CI is not built yet.
    * - R8
      - The first plan's benches came to about 2,200 CPU-minutes with mismatch and faults.
      - blocks every row
      - No maximum step below 1 ns, interpolated crossings, 9 transfer points, faults on the short pd bench, only measured nodes saved. The ring benches need reltol = 1e-4 (doc/failures.md), which costs about 2.4 CPU-s per simulated microsecond, so wake runs over its 5 CPU-minute budget.
-     - Each testbench's run time at tt, ss and ff is in the README. wake takes about 20 minutes, chan 6 to 7.5 and transfer at ss 5.4, over the 5 minute budget (listed as pending). The whole CI run took 26 minutes on 8 cores.
+     - Each testbench's run time at tt, ss and ff is in the README. wake takes about 20 minutes, chan 6 to 7 and transfer at ss 5.1, over the 5 minute budget (listed as pending). The whole CI run took 26 minutes on 8 cores.
    * - R9
      - 4096 samples at 1 kHz hold 40.96 cycles of 10 Hz, so an ideal channel reads 23 dB.
      - blocks sndr
@@ -70,7 +70,7 @@ First review
      - 1% end-point INL leaves under 1 dB of SNDR margin.
      - degrades sndr margin
      - INL design target 0.5%.
-     - transfer at every corner, CI: 0.235 / 0.140 / 0.399% at tt / ss / ff, and at most 0.74% over 8 mismatch samples.
+     - transfer at every corner, CI: 0.244 / 0.160 / 0.450% at tt / ss / ff, and at most 0.75% over 8 mismatch samples.
    * - R11
      - The power table mixed operating points, leaving a 3% margin.
      - degrades power margin
@@ -98,7 +98,7 @@ Second review
      - A V_in DAC ratiometric to AVDD scales V_cell with the supply (0.727 V at 3.0 V for a +0.8 V code), a gain error that a bench comparing V_cell with that run's V_WE - V_in never sees.
      - blocks vcell_err at ss and ff
      - V_in is specified as r AVDD - V_cell, where only the first term tracks AVDD and r is the divider ratio (1/3). The vcell testbench drives V_in that way and compares V_cell with the commanded value.
-     - vcell at tt, ss and ff, CI: err_mv 0.53 / 0.54 / 0.62.
+     - vcell at tt, ss and ff, CI: err_mv 0.55 / 0.51 / 0.64.
    * - S2
      - Current injected into WE from outside the cell never passes Rs and OP1, so OP1 is never asked to source 1.2 uA.
      - hides a vcell_err failure

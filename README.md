@@ -21,26 +21,26 @@ I_cell is the current leaving the WE pin into the cell, positive for oxidation (
 
 ## Results
 
-Every figure below is from the schematic (ngspice on the transistor netlists with junction areas and estimated wire loads), made by `signoff run signoff/chan.toml` in the CI run of commit 907c757 (`bash .ci/run` in a fresh clone), unless a line names another run. No layout has been drawn yet, so nothing here is extracted, and the model's figures do not exist yet. Rows that are not met stand in signoff/pending.
+Every figure below is from the schematic (ngspice on the transistor netlists with junction areas and estimated wire loads), made by `signoff run signoff/chan.toml` in the CI run of commit 41cb571 (`bash .ci/run` in a fresh clone), unless a line names another run. No layout has been drawn yet, so nothing here is extracted, and the model's figures do not exist yet. Rows that are not met stand in signoff/pending.
 
 | Row | Limit | tt | ss | ff | Testbench | Met |
 |---|---|---|---|---|---|---|
-| V_cell error, offset removed (vcell_err) | at most 10 mV | 0.53 | 0.54 | 0.62 | vcell | yes |
-| differential span for +-1.2 uA (span) | at least 5 MHz | 19.35 | 19.05 | 15.69 | transfer | yes (schematic, not yet extracted) |
-| span over 8 mismatch samples (span_mc) | at least 5 MHz | 19.00 to 19.55 | | | transfer | yes |
-| INL, end-point, % of span (inl) | at most 1% | 0.235 | 0.140 | 0.399 | transfer | yes (schematic, not yet extracted) |
-| INL over 8 mismatch samples (inl_mc) | at most 1% | 0.28 to 0.74 | | | transfer | yes |
+| V_cell error, offset removed (vcell_err) | at most 10 mV | 0.55 | 0.51 | 0.64 | vcell | yes |
+| differential span for +-1.2 uA (span) | at least 5 MHz | 19.34 | 19.11 | 15.63 | transfer | yes (schematic, not yet extracted) |
+| span over 8 mismatch samples (span_mc) | at least 5 MHz | 18.99 to 19.53 | | | transfer | yes |
+| INL, end-point, % of span (inl) | at most 1% | 0.244 | 0.160 | 0.450 | transfer | yes (schematic, not yet extracted) |
+| INL over 8 mismatch samples (inl_mc) | at most 1% | 0.31 to 0.75 | | | transfer | yes |
 | wake-up to 0.5% of settled f_d (wake) | at most 100 us | 182.3 | 159.9 | 203.7 | wake | no, pending |
 | power-down current, both supplies (ipd) | at most 100 nA | 0.14 | 0.15 | 1.59 | pd | yes |
 | active power, worst of -1.2, 0, +1.2 uA (power) | at most 80 uW | 58.4 | | | power | yes |
 | code against counted ring edges (function_tt, function) | at most 2 LSB | 0 | 0 | 0 | chan | yes |
-| RE loop phase margin (pm_op1) | at least 45 deg | 92.3 | 87.7 | 93.3 | loops | yes |
-| WE loop phase margin (pm_op2) | at least 45 deg | 68.8 | 68.1 | 66.4 | loops | yes |
+| RE loop phase margin (pm_op1) | at least 45 deg | 89.9 | 89.3 | 90.7 | loops | yes |
+| WE loop phase margin (pm_op2) | at least 45 deg | 65.7 | 65.4 | 62.9 | loops | yes |
 | SNDR, model agreement, peak (sndr, model_agree, peak) | | | | | model | not built, pending |
 | logic testbench, reset test, flow (logic_bench, logic_reset, flow_violations, setup_slack, hold_slack) | | | | | logic, flow | not built, pending |
-| current offset, sigma of 8 samples (ioffset, reported) | none | 59 nA | | | transfer | reported |
+| current offset, sigma of 8 samples (ioffset, reported) | none | 58.5 nA | | | transfer | reported |
 
-The stretch INL of 0.3% is met at tt and ss and missed at ff (0.399%). The potential offset (voffset, reported) has a sigma of 6.0 mV over 8 samples at tt, from `signoff sim signoff/chan.toml vcell --corner tt` after the forced-current trim in the vcell testbench. Further design runs: steer_op gives a least cascode margin of 175 mV at tt, 204 mV at ss, 137 mV at ff and 207 mV at ss with AVDD at 3.6 V (doc/steer_op.md), and transfer at ss with AVDD at 3.6 V gives a span of 19.01 MHz and an INL of 0.13%. The curves below are schematic runs at tt: transfer from `signoff sim signoff/chan.toml transfer --corner tt`, and wake from `signoff sim signoff/chan.toml wake --corner tt`, both drawn by doc/plots.py.
+The stretch INL of 0.3% is met at tt and ss and missed at ff (0.450%). The potential offset (voffset, reported) has a sigma of 6.0 mV over 8 samples at tt. Further design runs: steer_op gives a least cascode margin of 175 mV at tt, 204 mV at ss, 137 mV at ff and 207 mV at ss with AVDD at 3.6 V (doc/steer_op.md), and transfer at ss with AVDD at 3.6 V gives a span of 19.01 MHz and an INL of 0.13%. The curves below are schematic runs at tt: transfer from `signoff sim signoff/chan.toml transfer --corner tt`, and wake from `signoff sim signoff/chan.toml wake --corner tt`, both drawn by doc/plots.py.
 
 ![transfer](doc/transfer_tt.png)
 
@@ -50,13 +50,13 @@ CPU time of one run of each testbench (single thread):
 
 | Testbench | tt | ss | ff |
 |---|---|---|---|
-| vcell | 32 s | 178 s | 34 s |
-| loops | 10 s | 29 s | 9 s |
+| vcell | 39 s | 175 s | 41 s |
+| loops | 13 s | 12 s | 9 s |
 | pd | 1 s | 1 s | 1 s |
-| power | 98 s | | |
-| transfer | 292 s | 322 s | 262 s |
-| chan | 418 s | 442 s | 366 s |
-| wake | 1183 s | 1221 s | 1090 s |
+| power | 102 s | | |
+| transfer | 288 s | 304 s | 280 s |
+| chan | 411 s | 419 s | 366 s |
+| wake | 1193 s | 1253 s | 1075 s |
 
 These are the run times in the CI run, where at most eight single-thread runs shared eight cores, so each is close to its CPU time. The ring testbenches are integrated at reltol = 1e-4 (doc/failures.md), so wake, chan and transfer at ss exceed the 5 CPU-minute budget of a testbench run. The whole of `bash .ci/run` took 26 minutes on 8 cores.
 

@@ -34,17 +34,16 @@ V_WE is made on chip from AVDD, so the cell potential is V_cell = AVDD / 3 - V_i
 
 | Parameter | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| V_cell error over the window at up to +-1.2 uA, offset removed | 0.53 mV | 0.54 mV | 0.62 mV | 10 mV |
-| V_cell offset, untrimmed | 0.44 mV | 0.56 mV | 0.40 mV | reported |
-| differential frequency span for +-1.2 uA | 19.35 MHz | 19.05 MHz | 15.69 MHz | 5 MHz |
-| INL, end-point fit over +-1.2 uA | 0.235% | 0.140% | 0.399% | 1% |
-| RE loop phase margin | 92.3 deg | 87.7 deg | 93.3 deg | 45 deg |
-| WE loop phase margin | 68.8 deg | 68.1 deg | 66.4 deg | 45 deg |
+| V_cell error over the window at up to +-1.2 uA, offset removed | 0.55 mV | 0.51 mV | 0.64 mV | 10 mV |
+| differential frequency span for +-1.2 uA | 19.34 MHz | 19.11 MHz | 15.63 MHz | 5 MHz |
+| INL, end-point fit over +-1.2 uA | 0.244% | 0.160% | 0.450% | 1% |
+| RE loop phase margin | 89.9 deg | 89.3 deg | 90.7 deg | 45 deg |
+| WE loop phase margin | 65.7 deg | 65.4 deg | 62.9 deg | 45 deg |
 | active power, both supplies | 58.4 uW | | | 80 uW |
 | power-down current, both supplies | 0.14 nA | 0.15 nA | 1.59 nA | 100 nA |
 | wake-up to 0.5% of the settled frequency difference | 182 us | 160 us | 204 us | 100 us (not met) |
 
-Over 8 fixed-seed mismatch samples at tt the span lies between 19.00 and 19.55 MHz, the INL between 0.28% and 0.74%, the current offset has a sigma of 59 nA and the potential offset a sigma of 6.0 mV. Both offsets are left untrimmed, since the background scan is subtracted.
+Over 8 fixed-seed mismatch samples at tt the span lies between 18.99 and 19.53 MHz, the INL between 0.31% and 0.75%, the current offset has a sigma of 58.5 nA and the potential offset a sigma of 6.0 mV. Both offsets are left untrimmed, since the background scan is subtracted.
 
 At tt one LSB at FS = 1 kHz is about 0.12 nA of I_cell (8.1 MHz of f_P - f_N per uA). At FS = 20 kHz a +1.0 uA cell current reads about 413 counts.
 
