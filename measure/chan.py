@@ -109,21 +109,17 @@ def code_error(found):
     return max(abs(window["code"] - window["counted"]) for window in found)
 
 
+def measure(folder):
+    found = windows(waves.read(os.path.join(folder, "chan.txt")), waves.supply("vdd"))
+    for window in found:
+        print(f"window {window['window']}: code {window['code']}, counted {window['counted']}")
+    check(found)
+    return {"code_err_lsb": code_error(found)}
+
+
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    vdd = os.environ.get("SIGNOFF_VDD")
-    try:
-        if not folder or not vdd:
-            raise MeasureError("SIGNOFF_DIR and SIGNOFF_VDD must be set")
-        found = windows(waves.read(os.path.join(folder, "chan.txt")), float(vdd))
-        for window in found:
-            print(f"window {window['window']}: code {window['code']}, counted {window['counted']}")
-        check(found)
-        waves.report("code_err_lsb", code_error(found))
-    except MeasureError as error:
-        print(f"chan: {error}", file=sys.stderr)
-        sys.exit(1)
+    return waves.run("chan", measure)
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

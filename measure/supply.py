@@ -51,18 +51,10 @@ def active_power(folder, avdd, dvdd, start=40e-6, stop=50e-6):
 def main(argv):
     if len(argv) != 2 or argv[1] not in ("pd", "power"):
         raise SystemExit("usage: python3 -m measure.supply pd|power")
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        if argv[1] == "pd":
-            waves.report("ipd_na", power_down(folder))
-        else:
-            avdd = float(os.environ["SIGNOFF_AVDD"])
-            dvdd = float(os.environ["SIGNOFF_VDD"])
-            waves.report("p_uw", active_power(folder, avdd, dvdd))
-    except (waves.MeasureError, KeyError) as error:
-        print(f"supply: {error}", file=sys.stderr)
-        return 1
-    return 0
+    if argv[1] == "pd":
+        return waves.run("supply", lambda folder: {"ipd_na": power_down(folder)})
+    return waves.run("supply", lambda folder: {
+        "p_uw": active_power(folder, waves.supply("avdd"), waves.supply("vdd"))})
 
 
 if __name__ == "__main__":

@@ -75,20 +75,16 @@ def point_files(folder):
     return [path for _, path in numbered]
 
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise waves.MeasureError("SIGNOFF_DIR is not set")
+def measure(folder):
     points = [point(path) for path in point_files(folder)]
     for n, (current, high, low) in enumerate(points):
         print(f"point {n}: I_cell {current * 1e9:.2f} nA, f_P {high * 1e-6:.5f} MHz, f_N {low * 1e-6:.5f} MHz")
-    for name, value in figures(points).items():
-        waves.report(name, value)
+    return figures(points)
+
+
+def main():
+    return waves.run("transfer", measure)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except waves.MeasureError as error:
-        print(f"transfer: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(main())

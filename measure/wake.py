@@ -58,20 +58,19 @@ def measure_file(path, vdd):
     return wake_time(edges_p, edges_n, time[-1])
 
 
+def measure(folder):
+    """wake_us, the worse of the two polarities."""
+    vdd = waves.supply("vdd")
+    worst = None
+    for name in ("wake_pos.txt", "wake_neg.txt"):
+        value, settled = measure_file(os.path.join(folder, name), vdd)
+        print(f"{name[:-4]}: {value * 1e6:.2f} us to within 0.5% of {settled / 1e6:.4f} MHz")
+        worst = value if worst is None else max(worst, value)
+    return {"wake_us": worst * 1e6}
+
+
 def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        worst = None
-        for name in ("wake_pos.txt", "wake_neg.txt"):
-            value, settled = measure_file(os.path.join(folder, name), vdd)
-            print(f"{name[:-4]}: {value * 1e6:.2f} us to within 0.5% of {settled / 1e6:.4f} MHz")
-            worst = value if worst is None else max(worst, value)
-        waves.report("wake_us", worst * 1e6)
-    except (waves.MeasureError, KeyError) as error:
-        print(f"wake: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return waves.run("wake", measure)
 
 
 if __name__ == "__main__":

@@ -86,6 +86,14 @@ def report(name, value):
     print(f"{name} = {value:.6g}")
 
 
+def supply(name):
+    """A supply voltage of the run (SIGNOFF_VDD, SIGNOFF_AVDD) in V."""
+    value = os.environ.get(f"SIGNOFF_{name.upper()}")
+    if value is None:
+        raise MeasureError(f"SIGNOFF_{name.upper()} is not set")
+    return float(value)
+
+
 def run(tag, figures):
     """Print every figure of figures(folder) from $SIGNOFF_DIR; 1 with the reason if it can't measure."""
     folder = os.environ.get("SIGNOFF_DIR", ".")

@@ -155,7 +155,5 @@ def test_garbled_record_fails():
 def test_missing_record_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
-    with pytest.raises(SystemExit) as stop:
-        chan.main()
-    assert stop.value.code != 0
+    assert chan.main() != 0
     assert "no waveform file" in capsys.readouterr().err
