@@ -8,6 +8,7 @@
 .include seq.spice
 
 .subckt afe CE RE WE VIN IREF PD CKP CKN AVDD DVDD VSS
+*.PININFO CE:O RE:I WE:B VIN:I IREF:I PD:I CKP:O CKN:O AVDD:B DVDD:B VSS:B
 
 * potentiostat
 Xbias IREF IB1 IB2 IB3 VCAS VWE PD3 PD3B AVDD VSS bias

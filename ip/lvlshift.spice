@@ -1,5 +1,6 @@
 * level shifter, DVDD to AVDD, no static current
 .subckt lvlshift IN OUT OUTB DVDD AVDD VSS
+*.PININFO IN:I OUT:O OUTB:O DVDD:B AVDD:B VSS:B
 
 * input inverter at DVDD
 XMPI INB IN DVDD DVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the NMOS width for a centred threshold, L=0.5 for leakage at ff, 85 C

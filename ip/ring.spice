@@ -1,23 +1,24 @@
 * Current-starved five-stage ring with RC-filtered bias and clock buffer
 .subckt ring ICTRL EN RDY CK DVDD VSS
+*.PININFO ICTRL:I EN:I RDY:I CK:O DVDD:B VSS:B
 
 * input diode and filter
 XNd ICTRL ICTRL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit of the starving mirror, long for matching
 XRf ICTRL VN VSS sky130_fd_pr__res_high_po w=0.35 l=510 $ about 500 kohm, tau near 1 us with the diode
 XCf VN VSS sky130_fd_pr__cap_mim_m3_1 w=28 l=28 $ about 1.6 pF
-XNbyp ICTRL RDYB VN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ bypasses the filter before RDY
-XNoff ICTRL ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long to keep its leakage off the weak ring current
+XNbyp ICTRL RDYB VN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bypasses the filter before RDY
+XNoff ICTRL ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long to keep its leakage off the weak ring current
 
 * control inverters
-XPen ENB EN DVDD DVDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ static, low leakage
-XNen ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ static, low leakage
-XPrdy RDYB RDY DVDD DVDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ static, low leakage
-XNrdy RDYB RDY VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ static, low leakage
+XPen ENB EN DVDD DVDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, low leakage
+XNen ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, low leakage
+XPrdy RDYB RDY DVDD DVDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, low leakage
+XNrdy RDYB RDY VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, low leakage
 
 * PMOS starving bias
-XNb VP VN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ half a unit, so the branch takes half the ring current
+XNb VP VN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half a unit, so the branch takes half the ring current
 XPb VP VP DVDD DVDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half a PMOS unit, same density
-XPup VP EN DVDD DVDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long to keep its leakage low
+XPup VP EN DVDD DVDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long to keep its leakage low
 
 * stage 1, gated by EN
 XPs1 P1 VP DVDD DVDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ PMOS starving unit
@@ -25,7 +26,7 @@ XPw1 Y1 Y5 P1 DVDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.
 XNw1 Y1 Y5 E1 VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate area sets the stage delay
 XNe1 E1 EN N1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ enable, short to add little
 XNs1 N1 VN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ starving unit
-XPe1 Y1 EN DVDD DVDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds Y1 high when stopped
+XPe1 Y1 EN DVDD DVDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds Y1 high when stopped
 
 * stage 2
 XPs2 P2 VP DVDD DVDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ PMOS starving unit
@@ -53,12 +54,12 @@ XNs5 N5 VN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.
 
 * output buffer
 XPsb PB VP DVDD DVDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ starved first stage bounds the crowbar current
-XPwb B1 Y1 PB DVDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, light load on Y1
-XNwb B1 Y1 NB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, light load on Y1
+XPwb B1 Y1 PB DVDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, light load on Y1
+XNwb B1 Y1 NB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, light load on Y1
 XNsb NB VN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ starving unit
-XNhb B1 ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds B1 low when stopped
-XPb2 B2 B1 DVDD DVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ L=0.5 keeps the power-down leakage at ff, 85 C in pA
-XNb2 B2 B1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ off in power-down, so L=0.5 for leakage
-XPb3 CK B2 DVDD DVDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.5 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ drives the counter clock pins, off in power-down, so L=0.5 for leakage
-XNb3 CK B2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.5 ad=0.35 as=0.35 pd=3.58 ps=3.58 $ drives the counter clock pins, same length as XPb3
+XNhb B1 ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds B1 low when stopped
+XPb2 B2 B1 DVDD DVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ L=0.5 keeps the power-down leakage at ff, 85 C in pA
+XNb2 B2 B1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off in power-down, so L=0.5 for leakage
+XPb3 CK B2 DVDD DVDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ drives the counter clock pins, off in power-down, so L=0.5 for leakage
+XNb3 CK B2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ drives the counter clock pins, same length as XPb3
 .ends ring

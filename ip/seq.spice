@@ -1,5 +1,6 @@
 * wake timer: RDY about 15 us after PD falls, cleared at once by PD
 .subckt seq PD EN RDY DVDD VSS
+*.PININFO PD:I EN:O RDY:O DVDD:B VSS:B
 
 * ring enable and the timer's supply
 XMPE EN PD DVDD DVDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ L=0.5 cuts off-state leakage at ff, 85 C tenfold against minimum L

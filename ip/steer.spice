@@ -1,5 +1,6 @@
 * Cascoded steering mirror: EI_ref into WE, Ms family, P and N ring sources
 .subckt steer WE G IP IN IB VCAS EN3 EN3B AVDD VSS
+*.PININFO WE:B G:I IP:O IN:O IB:I VCAS:I EN3:I EN3B:I AVDD:B VSS:B
 
 * reference branch on IB
 XPb1 MB VPB AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ PMOS mirror unit, 0.4 uA
@@ -7,9 +8,9 @@ XPb2 VPB IB MB AVDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58
 XRb VPB IB VSS sky130_fd_pr__res_high_po w=0.35 l=1100 $ about 1.1 Mohm, 0.43 V of V_SD for every mirror unit
 
 * cascode gate switch
-XNsw IB EN3 VPCS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ passes VPC, carries no DC current
-XPsw IB EN3B VPCS AVDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ passes VPC, carries no DC current
-XPoff VPCS EN3 AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ cuts every switched cascode
+XNsw IB EN3 VPCS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ passes VPC, carries no DC current
+XPsw IB EN3B VPCS AVDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ passes VPC, carries no DC current
+XPoff VPCS EN3 AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cuts every switched cascode
 
 * EI_ref into WE, four units
 XPr1 SR VPB AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ PMOS mirror unit
