@@ -7,6 +7,8 @@
 // rises. An FS edge within a flop's resolution time of the fall of PD may or
 // may not count as edge 1.
 
+`default_nettype none
+
 package conv_gray;
 
     function automatic logic [15:0] to_binary(input logic [15:0] gray);
@@ -113,3 +115,5 @@ module conv (
         end
 
 endmodule
+
+`default_nettype wire

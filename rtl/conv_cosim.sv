@@ -1,6 +1,9 @@
 // conv behind one input and one output vector, because vlnggen orders the
 // ports of the top module by its own rule. d_cosim maps its first digital
 // node to the highest bit of each vector.
+
+`default_nettype none
+
 module conv_cosim (
     input  logic [3:0]  din,    // {pd, fs, ckn, ckp}
     output logic [16:0] dout    // {valid, code}
@@ -16,3 +19,5 @@ module conv_cosim (
     );
 
 endmodule
+
+`default_nettype wire

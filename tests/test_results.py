@@ -1,0 +1,60 @@
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "doc"))
+import results  # noqa: E402
+
+
+
+def write(tmp_path, text):
+    path = tmp_path / "values.csv"
+    path.write_text(text)
+    return str(path)
+
+
+def row(markdown, name):
+    return next(line for line in markdown.splitlines() if f"| {name} |" in line)
+
+
+def test_limits_judged_both_ways(tmp_path):
+    path = write(tmp_path, "row,where,value,unit,netlist\n"
+                 "pm_op1,tt,89.9,deg,schematic\npm_op1,ff,44.9,deg,schematic\n"
+                 "vcell_err,tt,0.5,mV,schematic\nvcell_err,ss,10.5,mV,schematic\n"
+                 "ipd,tt,0.2,nA,schematic\n")
+    markdown = results.table([("signoff/chan.toml", path)])
+    assert row(markdown, "pm_op1").endswith("| 89.9 |  | 44.9 |  | schematic | not met |")
+    assert row(markdown, "vcell_err").endswith("| 0.5 | 10.5 |  |  | schematic | not met |")
+    assert row(markdown, "ipd").endswith("| 0.2 |  |  |  | schematic | met |")
+
+
+def test_stretch_and_reported(tmp_path):
+    path = write(tmp_path, "row,where,value,unit,netlist\ninl_stretch,tt,0.45,%,extracted\n"
+                 "ioffset,tt,58.5,nA,extracted\n")
+    markdown = results.table([("signoff/chan.toml", path)])
+    assert row(markdown, "inl_stretch").endswith("| extracted | stretch missed |")
+    assert row(markdown, "ioffset").endswith("| extracted | reported |")
+
+
+def test_unknown_row_fails(tmp_path):
+    path = write(tmp_path, "row,where,value,unit,netlist\nno_such_row,tt,1,V,schematic\n")
+    with pytest.raises(SystemExit):
+        results.table([("signoff/chan.toml", path)])
+
+
+def test_garbled_value_fails(tmp_path):
+    path = write(tmp_path, "row,where,value,unit,netlist\nipd,tt,abc,nA,schematic\n")
+    with pytest.raises(SystemExit):
+        results.values(path)
+
+
+def test_missing_header_fails(tmp_path):
+    path = write(tmp_path, "ipd,tt,0.2,nA,schematic\n")
+    with pytest.raises(SystemExit):
+        results.values(path)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(SystemExit):
+        results.values(str(tmp_path / "absent.csv"))
