@@ -1,0 +1,527 @@
+"""Drawn core of the ring pair (cco): writes build/layout/cco.gds."""
+
+import os
+import sys
+
+import klayout.db as db
+
+OUT = sys.argv[1] if len(sys.argv) > 1 else "build/layout/cco.gds"
+
+# sky130 layers (layer, datatype), as in the kit's GDS map
+NWELL, DIFF, TAP = (64, 20), (65, 20), (65, 44)
+NSDM, PSDM, NPC = (93, 44), (94, 20), (95, 20)
+POLY, LICON, LI, MCON = (66, 20), (66, 44), (67, 20), (67, 44)
+M1, VIA1, M2, VIA2 = (68, 20), (68, 44), (69, 20), (69, 44)
+M3, VIA3, M4 = (70, 20), (70, 44), (71, 20)
+RPM, POLYRES, CAPM = (86, 20), (66, 13), (89, 44)
+TEXT = {M1: (68, 5), M2: (69, 5), M3: (70, 5)}
+PIN = {M1: (68, 16), M2: (69, 16), M3: (70, 16)}
+
+layout = db.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("cco")
+
+
+def nm(value):
+    return int(round(value * 1000))
+
+
+def box(layer, x1, y1, x2, y2):
+    index = layout.layer(*layer)
+    top.shapes(index).insert(db.Box(nm(min(x1, x2)), nm(min(y1, y2)), nm(max(x1, x2)), nm(max(y1, y2))))
+
+
+def square(layer, x, y, half):
+    box(layer, x - half, y - half, x + half, y + half)
+
+
+def label(layer, x, y, text):
+    top.shapes(layout.layer(*TEXT[layer])).insert(db.Text(text, nm(x), nm(y)))
+    square(PIN[layer], x, y, 0.1)
+
+
+# contacts and vias, each with its landing pads
+def mcon(x, y):
+    square(MCON, x, y, 0.085)
+    square(LI, x, y, 0.085)
+    square(M1, x, y, 0.16)
+
+
+def via1(x, y):
+    square(VIA1, x, y, 0.075)
+    square(M1, x, y, 0.16)
+    square(M2, x, y, 0.16)
+
+
+def via2(x, y):
+    square(VIA2, x, y, 0.1)
+    square(M2, x, y, 0.185)
+    square(M3, x, y, 0.17)
+
+
+def via3(x, y):
+    square(VIA3, x, y, 0.1)
+    square(M3, x, y, 0.17)
+    square(M4, x, y, 0.17)
+
+
+def licon_row(x1, x2, y, pitch=0.5):
+    count = int((x2 - x1 - 0.17) / pitch) + 1
+    start = (x1 + x2) / 2 - (count - 1) * pitch / 2
+    return [round(start + k * pitch, 3) for k in range(count)]
+
+
+# ---------------------------------------------------------------------------
+# Floorplan (um)
+# Every block has an NMOS row over the VSS rail and a PMOS row under the DVDD
+# rail, with a channel of met2 tracks between them. NMOS terminals rise to their
+# track on met1 and PMOS terminals drop on met3, so the columns of the two rows
+# never meet whatever their x.
+
+VSS_RAIL = (0.0, 1.2)         # ptap strip under it
+NROW_Y = 2.0                  # NMOS diffusions start here, gate pads above
+TRACK_Y0, TRACK_PITCH = 4.2, 0.6
+TRACK_COUNT = 10
+PROW_Y = 13.2                 # PMOS diffusions end here, gate pads below
+DVDD_RAIL = (14.0, 15.2)      # ntap strip under it
+PIN_OFFSET = 0.7              # least distance of a source/drain column from its gate column
+STAGE_OFFSET = 1.1            # wider in the ring stages, against gate-drain coupling
+SLOT_MARGIN = 0.15
+
+# Channel tracks, counted up from the NMOS row. Nets share a track where they
+# do not overlap in x, which is checked below. Over the stages every switching
+# track (Y, CK) has a static or empty track on each side, because neighbouring
+# ring nodes swing in opposite directions and their coupling counts twice. The
+# bias lines lie at the bottom, away from them, with VP outermost: VP has no
+# filter capacitor, and a clock coupled into it shifted the ring current with
+# frequency.
+TRACKS = {
+    "VP": 0,
+    "VN": 1,
+    "IP": 2, "IN": 2,
+    "B2": 3, "Y5": 3,
+    "ENB": 4,
+    "RDYB": 5, "Y2": 5, "Y4": 5,
+    "EN": 6,
+    "Y1": 7, "Y3": 7,
+    "RDY": 8, "B1": 8,
+    "CK": 9,
+}
+SUPPLIES = ("VSS", "DVDD")
+
+
+def track_of(net):
+    if net in TRACKS:
+        return TRACKS[net]
+    base = net.split(".", 1)[-1]
+    return TRACKS.get(base)
+
+
+def track_y(net):
+    return TRACK_Y0 + TRACK_PITCH * track_of(net)
+
+
+diffusions = []
+columns_m3 = []
+stubs = {}      # net: x of every column landing on its track
+joins = {}      # net without a track: the two neighbouring pins joined on met1
+
+
+def contact_offset(length):
+    return length / 2 + 0.14
+
+
+def slot_half(length, offset=PIN_OFFSET):
+    return max(length / 2 + 0.29, max(contact_offset(length), offset) + 0.17) + SLOT_MARGIN
+
+
+def mos(kind, cx, width, length, left, gate, right, pad_to_rail=False, offset=PIN_OFFSET):
+    """One transistor with its own diffusion, 0.29 um each side as in the schematic."""
+    up = 1 if kind == "n" else -1
+    if kind == "n":
+        y0, y1 = NROW_Y, NROW_Y + width
+    else:
+        y0, y1 = PROW_Y - width, PROW_Y
+    ymid = (y0 + y1) / 2
+    half = length / 2
+    box(DIFF, cx - half - 0.29, y0, cx + half + 0.29, y1)
+    diffusions.append((kind, cx - half - 0.29, cx + half + 0.29))
+
+    # gate contact on the channel side, or on the rail side for a dummy
+    side = -up if pad_to_rail else up
+    edge = y1 if side > 0 else y0
+    ypad = edge + side * 0.35
+    box(POLY, cx - half, y0 - 0.13, cx + half, y1 + 0.13)
+    box(POLY, cx - half, edge, cx + half, ypad)
+    pad_half = max(half, 0.135)
+    box(POLY, cx - pad_half, ypad - 0.165, cx + pad_half, ypad + 0.165)
+    square(LICON, cx, ypad, 0.085)
+    square(NPC, cx, ypad, 0.185)
+    box(LI, cx - 0.085, ypad - 0.165, cx + 0.085, ypad + 0.165)
+    mcon(cx, ypad)
+    terminal(kind, gate, cx, ypad)
+
+    # source and drain, moved out on li where the gate is short
+    count = max(1, int((width - 0.08 + 0.17) / 0.34))
+    first = ymid - (count - 1) * 0.17
+    for sign, net in ((-1, left), (1, right)):
+        xc = cx + sign * contact_offset(length)
+        xp = cx + sign * max(contact_offset(length), offset)
+        for k in range(count):
+            square(LICON, xc, first + 0.34 * k, 0.085)
+        last = first + 0.34 * (count - 1)
+        box(LI, xc - 0.085, first - 0.165, xc + 0.085, last + 0.165)
+        box(LI, min(xc, xp) - 0.085 - (0.08 if sign < 0 else 0), ymid - 0.085,
+            max(xc, xp) + 0.085 + (0.08 if sign > 0 else 0), ymid + 0.085)
+        mcon(xp, ymid)
+        terminal(kind, net, xp, ymid)
+
+
+def terminal(kind, net, x, y):
+    """Wire a terminal to its rail, to its track, or to its neighbour's pin."""
+    if net in SUPPLIES:
+        rail = VSS_RAIL if net == "VSS" else DVDD_RAIL
+        edge = rail[1] if y > rail[1] else rail[0]
+        box(M1, x - 0.13, y, x + 0.13, edge)
+        return
+    if track_of(net) is None:
+        joins.setdefault(net, []).append((x, y))
+        return
+    ty = track_y(net)
+    # signal columns and tracks at minimum width, to keep the ring nodes light
+    if kind == "n":
+        box(M1, x - 0.07, y, x + 0.07, ty)
+        via1(x, ty)
+    else:
+        via1(x, y)
+        via2(x, y)
+        box(M3, x - 0.15, y, x + 0.15, ty)
+        via2(x, ty)
+        columns_m3.append(x)
+    stubs.setdefault(net, []).append(x)
+
+
+def row(kind, x_start, direction, devices):
+    """Place devices side by side from x_start, in the given direction."""
+    x = x_start
+    for device in devices:
+        if isinstance(device, float):           # gap that aligns the rows
+            x += direction * device
+            continue
+        width, length, left, gate, right = device[:5]
+        option = device[5] if len(device) > 5 else ""
+        offset = STAGE_OFFSET if option == "stage" else PIN_OFFSET
+        if direction < 0:                        # mirror image
+            left, right = right, left
+        half = slot_half(length, offset)
+        cx = x + direction * half
+        mos(kind, round(cx * 200) / 200, width, length, left, gate, right,
+            pad_to_rail=(option == "dummy"), offset=offset)
+        x += direction * 2 * half
+    return x
+
+
+# ---------------------------------------------------------------------------
+# Centre block: the matched devices of both rings, between the rings
+
+CENTRE_HALF = 15.5
+GUARD_WIDTH = 3.0
+RING_X0 = CENTRE_HALF + GUARD_WIDTH       # inner edge of ring N; ring P is drawn as its mirror image
+RING_WIDTH = 65.8
+OUTER = RING_X0 + RING_WIDTH
+
+# The input diodes set the ratio between the rings, so the two sit side by
+# side at the centre, mirror images like the rings, with each ring's bias NMOS
+# next out and a shorted dummy at each row end. Each diode stays one device of
+# the starving unit's width (1 um): split into 0.5 um fingers, the narrow-width
+# threshold shift made the mirror ratio fall at low current, which bent the
+# transfer curve. Each half is listed from the centre outward.
+NDUMMY = (0.5, 4.0, "VSS", "VSS", "VSS", "dummy")
+PDUMMY = (1.0, 4.0, "DVDD", "DVDD", "DVDD", "dummy")
+
+
+def centre_half(ring):
+    nmos = [(1.0, 4.0, "VSS", "I" + ring, "I" + ring),
+            (0.5, 4.0, f"{ring}.VP", f"{ring}.VN", "VSS"),
+            NDUMMY]
+    # the diode PMOS of both bias branches, in the same way
+    pmos = [(1.0, 4.0, "DVDD", f"{ring}.VP", f"{ring}.VP"),
+            PDUMMY]
+    return nmos, pmos
+
+
+centre_reach = []
+for ring, sign in (("P", -1), ("N", 1)):
+    nmos, pmos = centre_half(ring)
+    centre_reach += [abs(row("n", 0.0, sign, nmos)), abs(row("p", 0.0, sign, pmos))]
+assert max(centre_reach) < CENTRE_HALF - 0.3, centre_reach
+
+
+def span(devices):
+    return sum(2 * slot_half(d[1], STAGE_OFFSET if d[5:] == ("stage",) else PIN_OFFSET)
+               for d in devices)
+
+
+def ring_devices(ring):
+    """Rows of one ring from its inner edge outward."""
+    def net(name):
+        if name == "ICTRL":
+            return "I" + ring
+        if name in ("EN", "RDY", "VSS", "DVDD"):
+            return name
+        return f"{ring}.{name}"
+
+    def dev(width, length, left, gate, right, *option):
+        return (width, length, net(left), net(gate), net(right)) + option
+
+    control_n = [
+        dev(0.42, 0.5, "RDYB", "RDY", "VSS"),
+        dev(0.42, 0.5, "VSS", "EN", "ENB"),
+        dev(0.42, 0.5, "VN", "RDYB", "ICTRL"),     # filter bypass before RDY
+        dev(0.42, 1.0, "ICTRL", "ENB", "VSS"),     # holds the input low when stopped
+    ]
+    control_p = [
+        dev(0.42, 0.5, "RDYB", "RDY", "DVDD"),
+        dev(0.42, 0.5, "DVDD", "EN", "ENB"),
+        dev(0.42, 1.0, "DVDD", "EN", "VP"),
+    ]
+    # clock buffer beside stage 1, so that Y1 stays short
+    buffer_n = [dev(1.0, 4.0, "VSS", "VN", "NB"),
+                dev(0.42, 0.15, "NB", "Y1", "B1"),
+                dev(0.42, 0.15, "B1", "ENB", "VSS"),
+                dev(0.42, 0.5, "VSS", "B1", "B2"),
+                dev(1.2, 0.5, "VSS", "B2", "CK")]
+    buffer_p = [dev(2.0, 4.0, "DVDD", "VP", "PB"),
+                dev(0.42, 0.15, "PB", "Y1", "B1"),
+                dev(0.84, 0.5, "DVDD", "B1", "B2"),
+                dev(2.5, 0.5, "DVDD", "B2", "CK")]
+    # stage 1, gated by EN
+    stages_n = [dev(1.0, 4.0, "VSS", "VN", "N1"),
+                dev(1.0, 0.15, "N1", "EN", "E1"),
+                dev(1.0, 1.0, "E1", "Y5", "Y1", "stage")]
+    stages_p = [dev(2.0, 4.0, "DVDD", "VP", "P1"),
+                dev(1.0, 1.0, "P1", "Y5", "Y1", "stage"),
+                dev(0.42, 1.0, "Y1", "EN", "DVDD")]
+    # stages 2 to 5: the starving units share one row and one orientation
+    # with stage 1 and the buffer, so they see the same gradients and implants
+    for stage in range(2, 6):
+        stages_n += [dev(1.0, 4.0, "VSS", "VN", f"N{stage}"),
+                     dev(1.0, 1.0, f"N{stage}", f"Y{stage - 1}", f"Y{stage}", "stage")]
+        stages_p += [dev(2.0, 4.0, "DVDD", "VP", f"P{stage}"),
+                     dev(1.0, 1.0, f"P{stage}", f"Y{stage - 1}", f"Y{stage}", "stage")]
+
+    # buffer and stage 1 start at the same x in both rows
+    lead = max(span(control_n), span(control_p))
+    after = lead + max(span(buffer_n), span(buffer_p))
+    nmos = control_n + [lead - span(control_n)] + buffer_n + [after - lead - span(buffer_n)] + stages_n
+    pmos = control_p + [lead - span(control_p)] + buffer_p + [after - lead - span(buffer_p)] + stages_p
+    return nmos, pmos
+
+
+FEED_WIDTH = 3.0
+FEED_ICTRL, FEED_VN = 1.0, 2.0
+ring_extent = []
+for ring, sign in (("P", -1), ("N", 1)):
+    nmos, pmos = ring_devices(ring)
+    start = sign * (RING_X0 + FEED_WIDTH)
+    n_end = row("n", start, sign, nmos)
+    p_end = row("p", start, sign, pmos)
+    ring_extent.append(max(abs(n_end), abs(p_end)))
+assert max(ring_extent) < OUTER - 0.5, ring_extent
+
+
+# ---------------------------------------------------------------------------
+# Implants, well and taps of each block
+
+BLOCKS = [(-OUTER, -RING_X0), (-CENTRE_HALF, CENTRE_HALF), (RING_X0, OUTER)]
+NMAX, PMAX = 1.2, 2.5
+for x1, x2 in BLOCKS:
+    for kind, layer, y1, y2 in (("n", NSDM, NROW_Y, NROW_Y + NMAX),
+                                 ("p", PSDM, PROW_Y - PMAX, PROW_Y)):
+        inside = [(a, b) for k, a, b in diffusions if k == kind and x1 <= a and b <= x2]
+        box(layer, min(a for a, _ in inside) - 0.125, y1 - 0.125,
+            max(b for _, b in inside) + 0.125, y2 + 0.125)
+    # PMOS well with its ntap strip under the DVDD rail
+    box(NWELL, x1, PROW_Y - PMAX - 0.5, x2, DVDD_RAIL[1])
+    yt = sum(DVDD_RAIL) / 2
+    box(TAP, x1 + 0.5, yt - 0.25, x2 - 0.5, yt + 0.25)
+    box(NSDM, x1 + 0.375, yt - 0.375, x2 - 0.375, yt + 0.375)
+    box(LI, x1 + 0.5, yt - 0.165, x2 - 0.5, yt + 0.165)
+    for x in licon_row(x1 + 0.75, x2 - 0.75, yt):
+        square(LICON, x, yt, 0.085)
+        mcon(x, yt)
+
+box(M1, -OUTER - 0.2, DVDD_RAIL[0], OUTER + 0.2, DVDD_RAIL[1])
+
+# Substrate: a ptap strip under the VSS rail, a guard ring round the core and a
+# guard strip between each ring and the centre block, which keeps the rings'
+# switching currents apart. The strips carry li only, so the DVDD rail crosses
+# them on met1; they reach met1 through the VSS strip and the outer ring.
+GUARD_BOTTOM = -33.6
+GUARD_TOP = DVDD_RAIL[1] + 1.0
+RING_OUT = OUTER + 1.0
+
+
+tap_contacts = []
+
+
+def ptap(x1, y1, x2, y2, metal=True):
+    box(TAP, x1, y1, x2, y2)
+    box(PSDM, x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
+    box(LI, x1 + 0.085, y1 + 0.085, x2 - 0.085, y2 - 0.085)
+    horizontal = (x2 - x1) > (y2 - y1)
+    if horizontal:
+        points = [(x, (y1 + y2) / 2) for x in licon_row(x1 + 0.25, x2 - 0.25, 0)]
+    else:
+        points = [((x1 + x2) / 2, y) for y in licon_row(y1 + 0.25, y2 - 0.25, 0)]
+    for x, y in points:
+        # skip contacts where two strips cross
+        if any(abs(x - u) < 0.45 and abs(y - v) < 0.45 for u, v in tap_contacts):
+            continue
+        tap_contacts.append((x, y))
+        square(LICON, x, y, 0.085)
+        if metal:
+            mcon(x, y)
+    if metal:
+        box(M1, x1, y1, x2, y2)
+
+
+box(M1, -RING_OUT - 0.5, VSS_RAIL[0], RING_OUT + 0.5, VSS_RAIL[1])
+ptap(-RING_OUT, 0.35, RING_OUT, 0.85)
+ptap(-RING_OUT - 0.5, GUARD_TOP, RING_OUT + 0.5, GUARD_TOP + 0.5)
+ptap(-RING_OUT - 0.5, GUARD_BOTTOM - 0.5, RING_OUT + 0.5, GUARD_BOTTOM)
+ptap(-RING_OUT - 0.5, GUARD_BOTTOM, -RING_OUT, GUARD_TOP)
+ptap(RING_OUT, GUARD_BOTTOM, RING_OUT + 0.5, GUARD_TOP)
+for sign in (-1, 1):
+    xg = sign * (CENTRE_HALF + GUARD_WIDTH / 2)
+    ptap(xg - 0.25, GUARD_BOTTOM, xg + 0.25, GUARD_TOP, metal=False)
+
+
+# ---------------------------------------------------------------------------
+# Filters, mirror images about the centre below their own ring: res_high_po in
+# straight legs joined in series on li (a bend would read 2 w longer), and the
+# MIM beside it with its bottom plate on VSS.
+
+LEGS, LEG_L, LEG_W, LEG_PITCH = 20, 25.5, 0.35, 0.83   # 20 x 25.5 = 510 um
+HEAD = 2.08
+RES_TOP = -2.4
+RES_X0 = 3.5
+ICTRL_Y, VN_Y = -2.8, -4.1
+CAP_X0, CAP_SIDE, CAP_TOP = 23.5, 28.0, -2.4
+ISLAND_X = 21.5
+
+
+def filter_pair(ring, sign):
+    def gx(local):
+        return sign * (RING_X0 + local)
+
+    bottom = RES_TOP - LEG_L - 2 * HEAD
+    centres = [RES_X0 + LEG_W / 2 + LEG_PITCH * k for k in range(LEGS)]
+    for k, xl in enumerate(centres):
+        x = gx(xl)
+        box(POLY, x - 0.175, bottom, x + 0.175, RES_TOP)
+        box(POLYRES, x - 0.175, bottom + HEAD, x + 0.175, RES_TOP - HEAD)
+        box(NPC, x - 0.27, bottom - 0.095, x + 0.27, RES_TOP + 0.095)
+        for y_end in (RES_TOP, bottom + HEAD):
+            box(LICON, x - 0.095, y_end - 2.08, x + 0.095, y_end - 0.08)
+            box(LI, x - 0.175, y_end - HEAD - 0.08, x + 0.175, y_end)
+        # series joins alternate bottom and top
+        if k + 1 < LEGS:
+            y_join = bottom if k % 2 == 0 else RES_TOP - 0.5
+            xn = gx(centres[k + 1])
+            box(LI, min(x, xn) - 0.175, y_join, max(x, xn) + 0.175, y_join + 0.5)
+    x_first, x_last = gx(centres[0]), gx(centres[-1])
+    lo, hi = min(x_first, x_last), max(x_first, x_last)
+    box(RPM, lo - 0.635, bottom - 0.2, hi + 0.635, RES_TOP + 0.2)
+    box(PSDM, lo - 0.285, bottom - 0.11, hi + 0.285, RES_TOP + 0.11)
+
+    # ends: ICTRL on the inner leg, VN on the outer leg
+    ictrl, vn = ("IP", "P.VN") if ring == "P" else ("IN", "N.VN")
+    mcon(x_first, ICTRL_Y)
+    via1(x_first, ICTRL_Y)
+    box(M2, gx(FEED_ICTRL), ICTRL_Y - 0.15, x_first, ICTRL_Y + 0.15)
+    mcon(x_last, VN_Y)
+    via1(x_last, VN_Y)
+    box(M2, gx(FEED_VN), VN_Y - 0.15, gx(ISLAND_X), VN_Y + 0.15)
+
+    # feed columns on met3 up into the channel
+    for net, local, y in ((ictrl, FEED_ICTRL, ICTRL_Y), (vn, FEED_VN, VN_Y)):
+        x = gx(local)
+        via2(x, y)
+        box(M3, x - 0.17, y, x + 0.17, track_y(net))
+        via2(x, track_y(net))
+        stubs.setdefault(net, []).append(x)
+
+    # MIM: top plate (VN) through via3 and a met4 strap to a met3 island, bottom
+    # plate up under the VSS rail with via stacks
+    c1, c2 = gx(CAP_X0), gx(CAP_X0 + CAP_SIDE)
+    cl, cr = min(c1, c2), max(c1, c2)
+    box(CAPM, cl, CAP_TOP - CAP_SIDE, cr, CAP_TOP)
+    box(M3, cl - 0.14, CAP_TOP - CAP_SIDE - 0.14, cr + 0.14, VSS_RAIL[1] - 0.2)
+    box(M4, cl + 0.195, CAP_TOP - CAP_SIDE + 0.195, cr - 0.195, CAP_TOP - 0.195)
+    steps = int((CAP_SIDE - 1.2) / 0.8)
+    margin = (CAP_SIDE - 0.8 * steps) / 2
+    for i in range(steps + 1):
+        for j in range(steps + 1):
+            square(VIA3, cl + margin + 0.8 * i, CAP_TOP - CAP_SIDE + margin + 0.8 * j, 0.1)
+    xi = gx(ISLAND_X)
+    via2(xi, VN_Y)
+    via3(xi, VN_Y)
+    box(M3, xi - 0.4, VN_Y - 0.4, xi + 0.4, VN_Y + 0.4)
+    box(M4, min(xi, gx(CAP_X0 + 1.0)) - 0.4, VN_Y - 0.5, max(xi, gx(CAP_X0 + 1.0)) + 0.4, VN_Y + 0.5)
+    x = cl + 1.0
+    while x < cr - 0.5:
+        via1(x, 0.6)
+        via2(x, 0.6)
+        x += 2.0
+
+
+filter_pair("P", -1)
+filter_pair("N", 1)
+
+
+# ---------------------------------------------------------------------------
+# Channel tracks, local joins and ports
+
+# Clocks leave at the sides on their tracks. The inputs leave at the top on
+# met3 from the centre block, over the PMOS dummies, which have no met3.
+PORT_X = RING_OUT + 2.5
+PORT_Y = GUARD_TOP + 2.0
+side_ports = {"P.CK": -1, "N.CK": 1}
+top_ports = {"IP": -11.5, "EN": -13.5, "IN": 11.5, "RDY": 13.5}
+for net, x in top_ports.items():
+    assert all(abs(x - column) > 0.7 for column in columns_m3), net
+    via2(x, track_y(net))
+    box(M3, x - 0.17, track_y(net), x + 0.17, PORT_Y)
+    stubs[net].append(x)
+
+spans = {}
+for net, xs in stubs.items():
+    lo, hi = min(xs), max(xs)
+    if net in side_ports:
+        lo, hi = (-PORT_X, hi) if side_ports[net] < 0 else (lo, PORT_X)
+    spans[net] = (lo, hi)
+    y = track_y(net)
+    box(M2, lo - 0.16, y - 0.07, hi + 0.16, y + 0.07)
+    assert track_of(net) < TRACK_COUNT
+
+for a in spans:
+    for b in spans:
+        if a < b and track_of(a) == track_of(b):
+            (a1, a2), (b1, b2) = spans[a], spans[b]
+            assert a2 + 0.8 < b1 or b2 + 0.8 < a1, (a, b)
+
+for net, pins in joins.items():
+    assert len(pins) == 2, (net, pins)
+    (xa, ya), (xb, yb) = pins
+    box(M1, min(xa, xb), min(ya, yb) - 0.16, max(xa, xb), max(ya, yb) + 0.16)
+
+for net, side in side_ports.items():
+    label(M2, side * (PORT_X - 0.2), track_y(net), "CK" + net[0])
+for net, x in top_ports.items():
+    label(M3, x, PORT_Y - 0.2, net)
+label(M1, 0.0, sum(DVDD_RAIL) / 2, "DVDD")
+label(M1, 0.0, sum(VSS_RAIL) / 2, "VSS")
+
+os.makedirs(os.path.dirname(OUT) or ".", exist_ok=True)
+layout.write(OUT)
