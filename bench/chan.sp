@@ -5,7 +5,7 @@ whole channel with conv: +1.0 uA for three valid windows, then -1.0 uA
 .param vratio={1/3}
 .param vwe={vratio*avdd}
 .param tpd=10u tfs=15u ton=40u tstep=266u
-.param icell=1.0u rinj=10meg
+.param icell=1.0u
 .param cclk={18*1.788f + 10f}
 
 * supplies
@@ -19,36 +19,25 @@ Xafe ce re we vin iref pd ckp ckn avdd dvdd 0 afe
 Cckp ckp 0 {cclk}
 Cckn ckn 0 {cclk}
 
-* Randles cell, ammeter in series with WE
-Rs ce re 10k
-Rct re cell_we 650k
-Cdl re cell_we 1n
-Vwe we cell_we 0
+* cell and pin sources
+.include bench/cell.inc
 
 * cell current
 * The injection stays near zero until the WE loop is closed, because the
 * electrodes float before that and 1 uA would pull them far below ground. It
 * then pulls icell out of WE (I_cell = +icell), and reverses just after the
 * FS edge that starts window 6.
-Vinj inj_src 0 PWL(0 {vwe} {ton} {vwe} {ton + 1u} {vwe - icell*rinj}
+Vinj inj_drive 0 PWL(0 {vwe} {ton} {vwe} {ton + 1u} {vwe - icell*rinj}
 + {tstep} {vwe - icell*rinj} {tstep + 100n} {vwe + icell*rinj})
-Rinj inj_src cell_we {rinj}
 
 * cell potential input at V_WE
-Vvin vin_src 0 {vwe}
-Rvin vin_src vin 1k
-
-* bench reference current, 1 Gohm output resistance
-Iiref 0 iref 1u
-Riref iref 0 1g
-Ciref iref 0 1p
+Vvin vin_drive 0 {vwe}
 
 * sample clock and power-down
 Vfs fs_src 0 PULSE(0 {vdd} {tfs} 5n 5n 25u 50u)
-Rfs fs_src fs 1k
+Rfs fs_src fs {rfs}
 Cfs fs 0 20f
-Vpd pd_src 0 PWL(0 {vdd} {tpd} {vdd} {tpd + 5n} 0)
-Rpd pd_src pd 1k
+Vpd pd_drive 0 PWL(0 {vdd} {tpd} {vdd} {tpd + 5n} 0)
 
 * conv
 aadc [pd fs ckn ckp] [pd_d fs_d ckn_d ckp_d] to_digital
@@ -64,7 +53,7 @@ adac [valid_d code15_d code14_d code13_d code12_d code11_d code10_d code9_d code
 .model to_analog dac_bridge(out_low=0 out_high=1 t_rise=1n t_fall=1n)
 
 * cell at rest: electrodes and Cdl at 0 V
-.ic v(ce)=0 v(re)=0 v(cell_we)=0
+.ic v(ce)=0 v(re)=0 v(we_cell)=0
 
 .control
 set wr_singlescale

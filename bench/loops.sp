@@ -9,25 +9,18 @@ RE and WE loop gains by Tian's probe at each window end
 Vavdd AVDD 0 {avdd}
 Vdvdd DVDD 0 {vdd}
 
+* cell and pin sources
+.include bench/cell.inc
+
 * awake: PD low through its driver
 Vpd pd_drive 0 0
-Rpd pd_drive PD 1k
-
-* bench reference current
-Vrefsup refsup 0 {avdd}
-Iref refsup IREF 1u
-Rref IREF 0 1G
 
 * cell potential input, ratiometric term plus the command
 Vratio dac_ref 0 {ratio*avdd}
 Vcommand dac_ref vin_drive {vcell}
-Rvin vin_drive VIN 10k
 
-* Randles cell, ammeter in series with WE
-Rs CE RE 10k
-Rct RE WE_CELL 650k
-Cdl RE WE_CELL 1n
-Vammeter WE WE_CELL 0
+* no cell current: the injection source sits at V_WE
+Vinj inj_drive 0 {ratio*avdd}
 
 * afe wiring, opened at CE and G
 Xbias IREF IB1 IB2 IB3 VCAS VWE PD3 PD3B AVDD 0 bias
@@ -74,7 +67,7 @@ Iprobe2 0 G DC 0 AC 0
 .control
 set wr_singlescale
 set wr_vecnames
-save CE_OUT CE G_OUT G WE RE VWE VIN vprobe1#branch vprobe2#branch vammeter#branch vhold#branch
+save CE_OUT CE G_OUT G WE RE VWE VIN vprobe1#branch vprobe2#branch vam#branch vhold#branch
 foreach end -0.7 0.8
   alterparam vcell = $end
   reset
@@ -89,7 +82,7 @@ foreach end -0.7 0.8
     option gminsteps=10
   end
   option gminsteps=0
-  print v(WE) v(RE) v(CE) v(G) v(VWE) i(vammeter)
+  print v(WE) v(RE) v(CE) v(G) v(VWE) i(vam)
   if $closed eq 0
     echo "loops: no operating point with both loops closed at V_cell = $end"
     quit 1

@@ -6,25 +6,17 @@
 VAVDD AVDD 0 {avdd}
 VDVDD DVDD 0 {vdd}
 
+* cell and pin sources
+.include bench/cell.inc
+
 * power-down held high through its driver's impedance
 VPD pd_drive 0 {vdd}
-RPD pd_drive PD 1k
-
-* bench reference current, from its own supply so that it is not counted
-VREFSUP refsup 0 {avdd}
-IREF refsup IREF_PIN 1u
-RREF IREF_PIN 0 1G
-VIREF IREF_PIN IREF 0
 
 * cell potential input through the DAC's output resistance
 VVIN vin_drive 0 {rwe*avdd}
-RVIN vin_drive VIN 10k
 
-* Randles cell with the ammeter in series with WE
-RS CE RE 10k
-RCT RE WE_CELL 650k
-CDL RE WE_CELL 1n
-VWE_AMMETER WE WE_CELL 0
+* no cell current: the injection source rests at 0 V, as the electrodes do
+VINJ inj_drive 0 0
 
 Xafe CE RE WE VIN IREF PD CKP CKN AVDD DVDD 0 afe
 CCKP CKP 0 42f

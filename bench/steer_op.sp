@@ -7,25 +7,15 @@ steer_op: steer operating point and cascode margins in the whole channel
 VAVDD AVDD 0 {avdd}
 VDVDD DVDD 0 {vdd}
 
+* cell and pin sources
+.include bench/cell.inc
+
 * awake
 VPD pd_drive 0 0
-RPD pd_drive PD 1k
 
-* bench reference current
-IREF 0 IREF 1u
-RREF IREF 0 1G
-
-* cell potential input at V_WE
+* cell potential input at V_WE, cell current through 10 Mohm
 VVIN vin_drive 0 {rwe*avdd}
-RVIN vin_drive VIN 10k
-
-* Randles cell, ammeter in series with WE, cell current through 10 Mohm
-RS CE RE 10k
-RCT RE WE_CELL 650k
-CDL RE WE_CELL 1n
-VAM WE WE_CELL 0
-VINJ inj_drive 0 {rwe*avdd - icell*10Meg}
-RINJ inj_drive WE_CELL 10Meg
+VINJ inj_drive 0 {rwe*avdd - icell*rinj}
 
 Xafe CE RE WE VIN IREF PD CKP CKN AVDD DVDD 0 afe
 CCKP CKP 0 42f

@@ -6,29 +6,17 @@ transfer: ring frequencies against the cell current, whole analog chain
 Vavdd avdd 0 {avdd}
 Vdvdd dvdd 0 {vdd}
 
+* cell and pin sources
+.include bench/cell.inc
+
 * awake and settled: PD held low
 Vpd pd_drive 0 0
-Rpd pd_drive pd 1k
-
-* bench reference current from its own supply
-Vrefsup refsup 0 {avdd}
-Iref refsup iref_pin 1u
-Rref iref_pin 0 1g
-Viref iref_pin iref 0
 
 * cell potential input at V_WE, so V_cell is near 0
 Vvin vin_drive 0 {rwe*avdd}
-Rvin vin_drive vin 10k
-
-* Randles cell, ammeter in series with WE
-Rs ce re 10k
-Rct re we_cell 650k
-Cdl re we_cell 1n
-Vam we we_cell 0
 
 * injection through 10 Mohm, so that the WE pin carries about icell
-Vinj inj_drive 0 {rwe*avdd - icell*10meg}
-Rinj inj_drive we_cell 10meg
+Vinj inj_drive 0 {rwe*avdd - icell*rinj}
 
 Xafe ce re we vin iref pd ckp ckn avdd dvdd 0 afe
 
@@ -50,6 +38,9 @@ RHOLD rdy_hold xafe.rdy 10k
 + v(we_cell)={rwe*avdd} v(xafe.vwe)={rwe*avdd}
 * Default reltol leaves about 1% of numerical period jitter and biases the mean
 * frequency by up to 0.5%, so the ring runs are integrated at reltol = 1e-4.
+* The step is capped at 0.5 ns as well, because the two rings lock to each
+* other through the shared time step: within about 1 nA of balance with a
+* 20 ns cap and 0.2 nA with 1 ns (Ring locking at small cell currents).
 .option reltol=1e-4
 
 .save v(ckp) v(ckn) i(vam)
@@ -64,9 +55,9 @@ foreach current -1.2u -0.9u -0.6u -0.3u 0 0.3u 0.6u 0.9u 1.2u
   alterparam icell=$current
   reset
   if point eq 0 or point eq 8
-    tran 20n 22u 0.5u
+    tran 0.5n 22u 0.5u
   else
-    tran 20n 12u 0.5u
+    tran 0.5n 12u 0.5u
   end
   let icell = i(vam)
   wrdata point{$&point}.txt v(ckp) v(ckn) icell

@@ -6,29 +6,20 @@ Cell potential against the command, with and without forced cell current
 Vavdd AVDD 0 {avdd}
 Vdvdd DVDD 0 {vdd}
 
+* cell and pin sources
+.include bench/cell.inc
+
 * awake: PD low through its driver, so RDY is high at the operating point
 Vpd pd_drive 0 0
-Rpd pd_drive PD 1k
-
-* bench reference current from its own supply
-Vrefsup refsup 0 {avdd}
-Iref refsup IREF 1u
-Rref IREF 0 1G
 
 * V_in = ratio x AVDD - V_cell,cmd, only the first term tracking AVDD
 Vratio dac_ref 0 {ratio*avdd}
 Vcommand dac_ref vin_drive DC 0
-Rvin vin_drive VIN 10k
-
-* Randles cell, ammeter in series with WE
-Rs CE RE 10k
-Rct RE WE_CELL 650k
-Cdl RE WE_CELL 1n
-Vammeter WE WE_CELL 0
 
 * extra cell current from RE into WE, so all of it passes Rs and op1
-Iinject RE WE_CELL DC 0
-Rinject RE WE_CELL 10Meg
+* The injection is the 10 Mohm of the cell file with its source on RE, the
+* Thevenin form of a current source with 10 Mohm across it.
+Vinject inj_drive RE DC 0
 
 Xafe CE RE WE VIN IREF PD CKP CKN AVDD DVDD 0 afe
 Cckp CKP 0 42f
@@ -45,7 +36,7 @@ Rhold hold xafe.rdy 10k
 .option itl1=1000 gminsteps=0 rshunt=1e13
 
 .control
-save WE RE VIN xafe.vwe xafe.g vammeter#branch vhold#branch
+save WE RE VIN xafe.vwe xafe.g vam#branch vhold#branch
 echo " v-sweep vcell current closed" > vcell_sweep.txt
 echo " v-sweep vcell current closed" > vcell_forced.txt
 
@@ -67,10 +58,11 @@ foreach run 0 1
     foreach target $targets
       alter vcommand dc = $command
       if $run eq 0
-        alter iinject dc = 0
+        alter vinject dc = 0
       else
         let inject = $command * (1/650k + 1/10Meg) - $target
-        alter iinject dc = $&inject
+        let drive = inject*10Meg
+        alter vinject dc = $&drive
         set injected = $&inject
       end
       set closed = 0
@@ -88,8 +80,8 @@ foreach run 0 1
       * With mismatch V_cell sits a few mV off its command, so the forced
       * current is trimmed once from the ammeter reading.
       if $run eq 1
-        let trimmed = $injected + i(vammeter) - ( $target )
-        alter iinject dc = $&trimmed
+        let trimmed = ($injected + i(vam) - ( $target ))*10Meg
+        alter vinject dc = $&trimmed
         set closed = 0
         repeat 2
           op
@@ -103,7 +95,7 @@ foreach run 0 1
         option gminsteps=0
       end
       let vcell = v(WE) - v(RE)
-      let current = i(vammeter)
+      let current = i(vam)
       echo "$command $&vcell $&current $closed" >> vcell_{$name}.txt
     end
   end

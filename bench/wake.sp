@@ -7,29 +7,17 @@
 VAVDD AVDD 0 {avdd}
 VDVDD DVDD 0 {vdd}
 
+* cell and pin sources
+.include bench/cell.inc
+
 * power-down released at 5 us with a real edge
 VPD pd_drive 0 pwl(0 {vdd} 5u {vdd} 5.002u 0)
-RPD pd_drive PD 1k
-
-* bench reference current from its own supply
-VREFSUP refsup 0 {avdd}
-IREF refsup IREF_PIN 1u
-RREF IREF_PIN 0 1G
-VIREF IREF_PIN IREF 0
 
 * cell potential input at V_WE
 VVIN vin_drive 0 {rwe*avdd}
-RVIN vin_drive VIN 10k
-
-* Randles cell, ammeter in series with WE
-RS CE RE 10k
-RCT RE WE_CELL 650k
-CDL RE WE_CELL 1n
-VWE_AMMETER WE WE_CELL 0
 
 * cell current through 10 Mohm
-VINJ inj_drive 0 {rwe*avdd - icell*10Meg}
-RINJ inj_drive WE_CELL 10Meg
+VINJ inj_drive 0 {rwe*avdd - icell*rinj}
 
 Xafe CE RE WE VIN IREF PD CKP CKN AVDD DVDD 0 afe
 CCKP CKP 0 42f

@@ -7,18 +7,15 @@ import sys
 
 import numpy as np
 
-from measure import waves
+from measure import rings, waves
 
-LEAST_PERIODS = 10
+# injections of the bench, -1.2 to +1.2 uA in steps of 0.3 uA
+POINTS = 9
 
 
 def ring_frequency(time, clock):
-    """Mean frequency of one ring output, crossing at the middle of its own swing."""
-    level = 0.5 * (np.min(clock) + np.max(clock))
-    if np.max(clock) - np.min(clock) < 0.1:
-        raise waves.MeasureError("the ring output does not switch")
-    edges = waves.crossings(time, clock, level, "rise")
-    return waves.frequency(edges, least=LEAST_PERIODS)
+    """Mean frequency of one ring output over its settled periods, start-up excluded."""
+    return rings.settled_frequency(time, clock)
 
 
 def point(path):
@@ -76,7 +73,10 @@ def point_files(folder):
 
 
 def measure(folder):
-    points = [point(path) for path in point_files(folder)]
+    paths = point_files(folder)
+    if len(paths) != POINTS:
+        raise waves.MeasureError(f"{len(paths)} point files in {folder}, the bench writes {POINTS}")
+    points = [point(path) for path in paths]
     for n, (current, high, low) in enumerate(points):
         print(f"point {n}: I_cell {current * 1e9:.2f} nA, f_P {high * 1e-6:.5f} MHz, f_N {low * 1e-6:.5f} MHz")
     return figures(points)

@@ -82,6 +82,24 @@ def test_point_file(tmp_path):
     assert low == pytest.approx(5e6, rel=1e-3)
 
 
+def test_start_up_period_is_not_counted(tmp_path):
+    # ff, point 8: CKN's first period is 230 ns against 871 ns settled
+    time = np.arange(0.0, 22e-6, 1e-9)
+    first = 1.0e-6
+    settled = 871e-9
+    edges_n = np.concatenate(([first], first + 230e-9 + settled * np.arange(23)))
+    ckn = np.zeros(time.size)
+    for edge in edges_n:
+        ckn[(time >= edge) & (time < edge + 100e-9)] = 1.8
+    rows = np.column_stack([time, square(time, 10e6), ckn, np.full(time.size, 1.2e-6)])
+    path = tmp_path / "point8.txt"
+    np.savetxt(path, rows, header="time v(ckp) v(ckn) icell", comments="")
+    low = transfer.point(str(path))[2]
+    assert low == pytest.approx(1 / settled, rel=2e-3)
+    counted = waves.frequency(waves.crossings(time, ckn, 0.9, "rise"))
+    assert counted > 1.01 / settled
+
+
 def test_too_few_periods_fail(tmp_path):
     path = write_point(tmp_path, 0, 0.0, 0.5e6, 5e6)
     with pytest.raises(waves.MeasureError, match="periods"):
@@ -93,6 +111,13 @@ def test_gap_in_numbering_fails(tmp_path):
     write_point(tmp_path, 2, 1e-6, 5e6, 2e6)
     with pytest.raises(waves.MeasureError, match="numbered"):
         transfer.point_files(str(tmp_path))
+
+
+def test_missing_points_fail(tmp_path):
+    for number, current in enumerate(np.linspace(-1.2e-6, 0.0, 5)):
+        write_point(tmp_path, number, current, 5e6 + 8e12 * current, 5e6 - 8e12 * current)
+    with pytest.raises(waves.MeasureError, match="writes 9"):
+        transfer.measure(str(tmp_path))
 
 
 def test_missing_and_garbled_inputs_fail(tmp_path):
