@@ -14,6 +14,7 @@ import tomllib
 
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 CORNERS = ["tt", "ss", "ff"]
+NETLISTS = {"layout": "extracted"}
 
 
 def specs(config):
@@ -100,12 +101,38 @@ def table(pairs):
             unit = next(iter(found.values()))[1] if found else spec.get("unit", "")
             cells = [f"{found[c][0]:.4g}" if c in found else "" for c in CORNERS]
             other = ", ".join(f"{where} {value:.4g}" for where, (value, _, _) in found.items() if where not in CORNERS)
-            netlists = ", ".join(sorted({netlist for _, _, netlist in found.values()})) or "none"
+            netlists = ", ".join(sorted({NETLISTS.get(netlist, netlist) for _, _, netlist in found.values()})) or "none"
             verdict = status(spec, found)
             if f"{name}:spec:{row}" in open_items:
                 verdict += ", pending"
             lines.append(f"| {name} | {row} | {limit(spec)} | {unit} | " + " | ".join(cells)
                          + f" | {other} | {netlists} | {verdict} |")
+    return "\n".join(lines)
+
+
+def run_times(pairs):
+    """Wall time of each bench run, from its run folder: the deck is written first, the post's log last."""
+    lines = ["| Configuration | Testbench | " + " | ".join(CORNERS) + " | Mismatch samples (longest) |",
+             "|---|---|" + "---|" * len(CORNERS) + "---|"]
+    for config, path in pairs:
+        folder = os.path.dirname(path)
+        name = os.path.splitext(os.path.basename(config))[0]
+        for bench in sorted(os.listdir(folder)):
+            bench_folder = os.path.join(folder, bench)
+            if not os.path.isdir(bench_folder):
+                continue
+            seconds = {}
+            for run in sorted(os.listdir(bench_folder)):
+                run_folder = os.path.join(bench_folder, run)
+                deck = os.path.join(run_folder, "run.sp")
+                if not os.path.isfile(deck):
+                    continue
+                last = max(os.path.getmtime(os.path.join(run_folder, entry)) for entry in os.listdir(run_folder))
+                seconds[run] = last - os.path.getmtime(deck)
+            cells = [f"{seconds[c]:.0f} s" if c in seconds else "" for c in CORNERS]
+            samples = [value for run, value in seconds.items() if run not in CORNERS]
+            longest = f"{max(samples):.0f} s ({len(samples)} runs)" if samples else ""
+            lines.append(f"| {name} | {bench} | " + " | ".join(cells) + f" | {longest} |")
     return "\n".join(lines)
 
 
@@ -124,6 +151,10 @@ def main(argv=None):
     print(f"Figures of {args.run}.")
     print()
     print(table(pairs))
+    print()
+    print("Wall time of each testbench run, single thread:")
+    print()
+    print(run_times(pairs))
     return 0
 
 
