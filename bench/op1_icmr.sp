@@ -22,7 +22,7 @@ set low_edge = -1
 set high_edge = 10
 foreach load 0 1.2u -1.2u
   alter iload dc = $load
-  dc vin 0 2.4 0.005
+  dc vin 0 3.0 0.005
   let error = v(out) - v(inp)
   let middle = error[200]
   let deviation = abs(error - middle)

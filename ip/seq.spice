@@ -1,4 +1,4 @@
-* wake timer: RDY about 15 us after PD falls, cleared at once by PD
+* wake timer: RDY about 14 us after PD falls, cleared at once by PD
 .subckt seq PD EN RDY DVDD VSS
 *.PININFO PD:I EN:O RDY:O DVDD:B VSS:B
 
@@ -7,16 +7,20 @@ XMPE EN PD DVDD DVDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 p
 XMNE EN PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same reason
 
 * RC timer from EN
-XRT1 EN T1 VSS sky130_fd_pr__res_high_po w=0.35 l=800 $ seven 800 um legs, RC near 37 us with the capacitor
+XRT1 EN T1 VSS sky130_fd_pr__res_high_po w=0.35 l=800 $ seven 800 um legs, RC near 29 us with the capacitor
 XRT2 T1 T2 VSS sky130_fd_pr__res_high_po w=0.35 l=800 $ same leg
 XRT3 T2 T3 VSS sky130_fd_pr__res_high_po w=0.35 l=800 $ same leg
 XRT4 T3 T4 VSS sky130_fd_pr__res_high_po w=0.35 l=800 $ same leg
 XRT5 T4 T5 VSS sky130_fd_pr__res_high_po w=0.35 l=800 $ same leg
 XRT6 T5 T6 VSS sky130_fd_pr__res_high_po w=0.35 l=800 $ same leg
 XRT7 T6 TIMER VSS sky130_fd_pr__res_high_po w=0.35 l=800 $ same leg
-XMCT1 VSS TIMER VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ gate capacitor, the longest binned L
-XMCT2 VSS TIMER VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ second third of the timer capacitor
-XMCT3 VSS TIMER VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ last third of the timer capacitor
+* The timer capacitor is low-threshold PMOS gate oxide, gate on TIMER and
+* channel on DVDD, which stays in strong inversion over the whole ramp. An
+* NMOS gate on TIMER passed its threshold during the ramp, and a MIM adds its
+* own corner to the resistor's, so either one let t_seq reach 22 us with high
+* passives at ff, 85 C.
+XMCT1 DVDD TIMER DVDD DVDD sky130_fd_pr__pfet_01v8_lvt w=20 l=16.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ C follows the oxide only
+XMCT2 DVDD TIMER DVDD DVDD sky130_fd_pr__pfet_01v8_lvt w=20 l=16.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ second half of the timer capacitor
 XMCLR TIMER PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ empties the capacitor within 100 ns of PD
 
 * threshold and output
