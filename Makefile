@@ -1,3 +1,4 @@
+# SPDX-License-Identifier: Apache-2.0
 # Channel build and test targets
 
 RTL       := rtl/conv.sv rtl/conv_cosim.sv

@@ -1,4 +1,5 @@
 * Randles cell and the source impedance of every channel pin
+* SPDX-License-Identifier: Apache-2.0
 * The bench drives vin_drive, pd_drive and inj_drive with its own sources (and
 * fs_drive where the logic is simulated, through {rfs}).
 .param rvin=10k rpd=1k rfs=1k rinj=10meg

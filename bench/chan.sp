@@ -1,4 +1,5 @@
 whole channel with conv: +1.0 uA for three valid windows, then -1.0 uA
+* SPDX-License-Identifier: Apache-2.0
 .include ip/afe.spice
 
 * V_WE divider ratio of bias

@@ -1,4 +1,5 @@
 conv logic through d_cosim, clocked by bench sources in place of the rings
+* SPDX-License-Identifier: Apache-2.0
 
 .param fp=9.1meg fn=3.3meg
 .param tpd=10u tfs=15u tstep=266u

@@ -1,4 +1,5 @@
 core: differential span of the ring pair on bench currents
+* SPDX-License-Identifier: Apache-2.0
 .param iref=1.6u k=0.5 icell=1.2u cclk={18*1.788f + 10f}
 * The steer's ring sources have 2.9 to 3.8 Gohm of output resistance on IN at
 * 1.4 uA and over 100 Gohm on IP, from an .ac of steer in the channel at its

@@ -1,4 +1,5 @@
 RE and WE loop gains by Tian's probe at each window end
+* SPDX-License-Identifier: Apache-2.0
 * The loops can only be opened inside afe, so this deck repeats the wiring of
 * ip/afe.spice with a probe in series with the output of op1 (CE) and of op2 (G).
 * Keep Rf, Cf and the wire loads here equal to those in afe.

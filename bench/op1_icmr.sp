@@ -1,4 +1,5 @@
 OP1 input common-mode range, unity feedback
+* SPDX-License-Identifier: Apache-2.0
 * Run at ss (3.0 V, 0 C). The output carries the cell current, so the range is
 * the common part of three sweeps (no load, sourcing and sinking 1.2 uA), each
 * edge being where the offset moves 1 mV from its value at 1.0 V.

@@ -1,4 +1,5 @@
 * power-down current of the channel, both supplies, reference excluded
+* SPDX-License-Identifier: Apache-2.0
 .include ip/afe.spice
 .param rwe = {1/3}
 

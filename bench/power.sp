@@ -1,4 +1,5 @@
 * active power of the channel at -1.2, 0 and +1.2 uA, block by block
+* SPDX-License-Identifier: Apache-2.0
 * The wiring of ip/afe.spice is repeated here with an ammeter in each block's
 * supply pin; keep Rf, Cf and the wire loads equal to afe.
 .param rwe = {1/3}

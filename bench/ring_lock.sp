@@ -1,4 +1,5 @@
 ring_lock: beat of the ring pair near balance, against the step cap
+* SPDX-License-Identifier: Apache-2.0
 .param iref=1.6u k=0.5 icell=0 cclk={18*1.788f + 10f} phase=0
 
 Vdvdd dvdd 0 {vdd}

@@ -1,4 +1,5 @@
 steer_op: steer operating point and cascode margins in the whole channel
+* SPDX-License-Identifier: Apache-2.0
 .include ip/afe.spice
 .param rwe = {1/3}
 .param icell = 0

@@ -1,4 +1,5 @@
 steer_rout: output resistance of the ring sources of steer at its operating point
+* SPDX-License-Identifier: Apache-2.0
 * The wiring of ip/afe.spice is repeated here with a 0 V source between each
 * steer output and its ring input; keep Rf, Cf and the wire loads equal to afe.
 .param ratio = {1/3}

@@ -1,4 +1,5 @@
 transfer: ring frequencies against the cell current, whole analog chain
+* SPDX-License-Identifier: Apache-2.0
 .include ip/afe.spice
 .param rwe={1/3} icell=0 cclk=42.2f
 

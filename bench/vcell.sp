@@ -1,4 +1,5 @@
 Cell potential against the command, with and without forced cell current
+* SPDX-License-Identifier: Apache-2.0
 .include ip/afe.spice
 .param ratio = {1/3}
 

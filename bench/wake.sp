@@ -1,4 +1,5 @@
 * wake-up from power-down with the cell at rest, both polarities
+* SPDX-License-Identifier: Apache-2.0
 .include ip/afe.spice
 .param rwe = {1/3}
 .param icell = 1.2u

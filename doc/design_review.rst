@@ -2,12 +2,17 @@ Design review of the channel
 ============================
 
 The plan went through a design review before any block was sized, working
-from the specification and the plan alone, and through a second reading later. Each
-finding below has its failing case, its severity, the fix that the design
-carries (or why there is none), and the testbench or run that shows it. "CI"
-means the run is part of ``signoff run signoff/chan.toml`` at tt, ss and ff.
-Figures are schematic (ngspice on the transistor netlists); none is from an
-extracted layout yet. The results of each run are in the README.
+from the specification and the plan alone, and through a second reading later.
+The first cut of the whole channel was then read against the waveforms and
+files of its CI run. Each finding below has its failing case, its severity,
+the fix that the design carries (or why there is none), and the testbench or
+run that shows it. "CI" means the run is part of ``signoff run`` on
+signoff/chan.toml or signoff/cco.toml at tt, ss and ff, and its figures are in
+doc/results.md, which names the run. Since the core is drawn, every chan
+testbench simulates cco as extracted from its layout (Magic, capacitance only)
+with the other blocks as schematics, so span, inl, span_mc, inl_mc and
+core_span are extracted figures. Runs outside CI are named where they are
+used.
 
 First review
 ------------
@@ -25,17 +30,17 @@ First review
      - PMOS-diode ring inputs on DVDD left the steer cascodes in triode at ss and 1.62 V, so P and N erred differently and tracked DVDD.
      - blocks span, inl, function
      - Ring inputs are NMOS diodes fed from cascoded PMOS sources on AVDD. Ms and its copies are cascoded to one drain voltage set by VCAS. Each ring current passes one NMOS copy of Ms and one cascoded PMOS device: a mirror for N, and for P the fixed 2k EI_ref source with a common-gate cascode, which is the topology the steer budget assumes. Every source into IP and IN is off when EN3 is low.
-     - steer_op on the whole channel at tt, ss, ff and ss at 3.6 / 1.62 V: least margin 175, 204, 137 and 207 mV (doc/steer_op.md). transfer in CI, and once at ss with AVDD at 3.6 V: span 19.01 MHz, INL 0.13%.
+     - steer_op on the whole channel at tt, ss, ff and ss at 3.6 / 1.62 V (doc/steer_op.md), and at the six crossings (doc/crossings.md). transfer, CI.
    * - R2
      - The RE loop pole is Cdl with Rs plus OP1's output resistance, near 3.2 kHz, so a plain unity-gain OP1 has 33 degrees.
      - blocks pm_op1, wake
      - Rf (5.5 Mohm res_high_po) from RE and Cf (20 pF MIM) from CE to OP1's inverting input, corner near 1.4 kHz. OP1 follows CE above it.
-     - loops at both window ends with the cell current through OP1, CI. pm1_deg 89.9 / 89.3 / 90.7 at tt / ss / ff.
+     - loops at both window ends with the cell current through OP1, CI.
    * - R3
      - V_WE restarted from 0 V while OP2 and Ms were live, so Ms charged V_cell about 24 mV negative and the tail took 60 us.
      - blocks wake
-     - seq holds RDY low for about 15 us (15.0 / 13.7 / 16.8 us at tt / ss / ff). Until then OP2 is parked, Ms and EI_ref are off and WE floats.
-     - wake from electrodes at 0 V, CI: 182 / 160 / 204 us at tt / ss / ff, not met. The float before RDY still lets the bench current charge Cdl, and the RE loop's Rf-Cf tail adds to it (doc/failures.md, listed as pending).
+     - seq holds RDY low for 10 to 20 us over the corners and crossings (shift_seq, doc/crossings.md). Until then OP2 is parked, Ms and EI_ref are off and WE floats.
+     - wake from electrodes at 0 V, CI. Not met: the float before RDY still lets the bench current charge Cdl, and the RE loop's Rf-Cf tail adds to it (doc/failures.md, listed as pending).
    * - R4
      - Waking away from rest charges Cdl through WE at EI_ref at most, which takes hundreds of microseconds.
      - blocks wake outside its stated condition
@@ -55,12 +60,12 @@ First review
      - OP2 compensated at the largest gm of Ms lost its margin at +0.8 V, where Ms carries 0.37 uA.
      - blocks pm_op2
      - OP2 has 2.2 pF with a 120 kohm zero resistor, with the gates of Ms and its copies as the load.
-     - loops at both window ends, CI. pm2_deg 65.7 / 65.4 / 62.9 at tt / ss / ff. The recorded sweep of Ms current outside CI is not built yet.
+     - loops at both window ends, CI. The recorded sweep of Ms current outside CI is not built yet.
    * - R8
      - The first plan's benches came to about 2,200 CPU-minutes with mismatch and faults.
      - blocks every row
      - No maximum step below 1 ns, interpolated crossings, 9 transfer points, faults on the short pd bench, only measured nodes saved. The ring benches need reltol = 1e-4 (doc/failures.md), which costs about 2.4 CPU-s per simulated microsecond, so wake runs over its 5 CPU-minute budget.
-     - Each testbench's run time at tt, ss and ff is in the README. wake takes about 20 minutes, chan 6 to 7 and transfer at ss 5.1, over the 5 minute budget (listed as pending). The whole CI run took 26 minutes on 8 cores.
+     - Each testbench's run time in the CI run is in doc/results.md, and the whole run's wall time in the README. wake, chan and transfer run over the 5 minute budget (listed as pending).
    * - R9
      - 4096 samples at 1 kHz hold 40.96 cycles of 10 Hz, so an ideal channel reads 23 dB.
      - blocks sndr
@@ -70,12 +75,12 @@ First review
      - 1% end-point INL leaves under 1 dB of SNDR margin.
      - degrades sndr margin
      - INL design target 0.5%.
-     - transfer at every corner, CI: 0.244 / 0.160 / 0.450% at tt / ss / ff, and at most 0.75% over 8 mismatch samples.
+     - transfer at every corner and over 8 mismatch samples, CI.
    * - R11
      - The power table mixed operating points, leaving a 3% margin.
      - degrades power margin
      - k = 1/2 and every branch budgeted at -1.2, 0 and +1.2 uA.
-     - power at the three currents, CI: 58.4 uW at tt for both supplies in total. An ammeter in each block's supply is not built yet (listed as pending).
+     - power at the three currents with an ammeter in each block's supply, CI (F2 below).
    * - R12
      - Floating electrodes drift toward a rail in power-down, and a bench that sets RE to V_in hides the recovery.
      - hides a wake failure
@@ -98,14 +103,80 @@ Second review
      - A V_in DAC ratiometric to AVDD scales V_cell with the supply (0.727 V at 3.0 V for a +0.8 V code), a gain error that a bench comparing V_cell with that run's V_WE - V_in never sees.
      - blocks vcell_err at ss and ff
      - V_in is specified as r AVDD - V_cell, where only the first term tracks AVDD and r is the divider ratio (1/3). The vcell testbench drives V_in that way and compares V_cell with the commanded value.
-     - vcell at tt, ss and ff, CI: err_mv 0.55 / 0.51 / 0.64.
+     - vcell at tt, ss and ff, CI.
    * - S2
      - Current injected into WE from outside the cell never passes Rs and OP1, so OP1 is never asked to source 1.2 uA.
      - hides a vcell_err failure
      - The vcell testbench forces the extra current between WE and the cell's RE node, so the whole cell current flows through Rs and OP1, at -1.2 and +1.2 uA at both window ends and at V_cell = 0.
      - vcell, CI.
 
-Cases still to be shown
+Review of the first cut
 -----------------------
 
-The runs named "not built yet" above are on the pending list in signoff/pending.
+These findings were read from the waveforms and files of the first cut's CI
+run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - F1
+     - transfer averaged the rings' start-up into each point. The first edges come 0.5 to 1.2 us into a point and the first periods are short (at ff, point 8, CKN's first period was 230 ns against 871 ns settled), so f_N read 2.9% high and INL at ff read 0.450%.
+     - wrong inl figure
+     - Each ring frequency is taken from settled periods only: the edges after the last period more than 1% off the settled period, at least 10 of them (measure/rings.py).
+     - tests/test_rings.py and tests/test_transfer.py, with a 230 ns first period ahead of 871 ns ones. transfer, CI.
+   * - F2
+     - power did not run at its stated currents. Under uic OP1's feedback node started at 0 V, so Cf held 1.1 V and OP1 sat at its source limit. The WE ammeter read -3.13, -1.93 and -0.73 uA where -1.2, 0 and +1.2 uA were set, and the P ring was off at two points.
+     - wrong power figure
+     - power starts from the settled operating point as transfer does, and the measurement fails when the WE current is more than 10 nA from the set current or the RDY hold carries current. Each block's supply pin has its own ammeter, and the split is printed with the total (the blocks must add up to it within 1%).
+     - tests/test_supply.py and tests/test_bench_wiring.py. power, CI (power_blocks.csv in the run folder).
+   * - F3
+     - The datasheet quoted 413 counts for +1.0 uA at 20 kHz, from windows still inside the wake tail.
+     - wrong datasheet figure
+     - The datasheet quotes the count from the settled transfer of the CI run.
+     - transfer, CI.
+   * - F4
+     - The Randles cell and its stimulus were typed into eight testbenches, and the copies differed (V_in through 10 kohm in transfer and wake, 1 kohm in chan).
+     - benches disagree
+     - One file, bench/cell.inc, holds the cell, the WE ammeter and the injection, with one source resistance for each pin (V_in 10 kohm, PD and FS 1 kohm, IREF 1 Gohm). Every testbench includes it.
+     - Every testbench, CI.
+   * - F5
+     - The same figures were typed into the README, the datasheet and this review, where they drift apart.
+     - documents disagree
+     - One results table, doc/results.md, is written by doc/results.py from signoff's values of a named CI run, and every other document points to it.
+     - tests/test_results.py. ``make test`` prints the table of its own run.
+   * - F6
+     - No licence, no SPDX lines or pin directions in the sources, implicit nets allowed in the logic, and two junction rules (0.5 um of diffusion in op1, op2 and bias, 0.29 um elsewhere).
+     - hygiene
+     - Apache-2.0 (as the PDK), an SPDX line in each source file, a ``*.PININFO`` line under each ``.subckt``, ```default_nettype none`` in rtl/, and 0.29 um of diffusion for every MOS.
+     - tests/test_rtl_lint.py (Verilator lint, and a planted implicit net that it must refuse), tests/test_license.py.
+   * - F7
+     - bench/loops.sp repeats afe's wiring by hand to open the two loops, so a change to afe could leave loops measuring another circuit. power.sp and steer_rout.sp now repeat it too.
+     - hides a pm failure
+     - A test compares every device and wire load of afe with each of these testbenches, apart from the loop breaks, ammeters and probes.
+     - tests/test_loops_wiring.py and tests/test_bench_wiring.py, each with cases that must fail.
+   * - F8
+     - While wake is pending, the first valid code at FS above about 10 kHz comes before the channel has settled. At 20 kHz VALID rises 100 to 150 us after PD falls, and wake takes longer.
+     - misleads a user
+     - The README and the datasheet say so plainly.
+     - wake and chan, CI.
+   * - F9
+     - At I_cell near 0 the two rings seemed to hold a fixed phase (f_P - f_N of 0.095 kHz at +0.59 nA), a possible dead band of about 5 LSB at 1 kHz.
+     - would block sndr
+     - The lock is numerical: two rings that share no net lock the same way at a 20 ns step cap and reltol 1e-4, and neither pair locks at a 0.5 ns cap or at reltol 1e-5. The netlists are unchanged, and transfer caps its step at 0.5 ns.
+     - bench/ring_lock.sp, doc/ring_lock.md (schematic, cco alone and the whole chain at tt).
+   * - F10
+     - The corners move every range together, so a block that fails only with its supplies or its passives apart would pass.
+     - hides any row
+     - Each block's shortest testbench runs at six crossings outside CI (``make crossings``). seq's timer reached 22 us with high passives at ff and 85 C, and its capacitor is now gate oxide held in inversion.
+     - doc/crossings.md.
+   * - F11
+     - Interdigitating the two rings' input diodes and bias branches needs each split into fingers. Split into 0.5 um fingers, their narrow-width threshold shift against the 1 um starving units raised INL to 0.9%.
+     - degrades matching
+     - Each diode and bias branch stays one 1 um device, and the two rings' devices sit side by side at the centre in mirror image with dummies beside them. Common-centroid placement needs the starving units resized with them (listed as pending).
+     - LVS and core_span on the extracted core, cco.toml, CI.

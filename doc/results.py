@@ -1,3 +1,4 @@
+# SPDX-License-Identifier: Apache-2.0
 """Results table of a signoff run, written from its spec/values.csv files.
 
     python3 doc/results.py --run "LABEL" signoff/chan.toml=VALUES.csv [signoff/cco.toml=VALUES.csv ...]

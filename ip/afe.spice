@@ -1,4 +1,5 @@
 * afe: analog top of the channel
+* SPDX-License-Identifier: Apache-2.0
 .include op1.spice
 .include op2.spice
 .include bias.spice

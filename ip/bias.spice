@@ -1,4 +1,5 @@
 * bias: reference mirror, op-amp and steer sinks, VCAS and the V_WE divider
+* SPDX-License-Identifier: Apache-2.0
 .subckt bias IREF IB1 IB2 IB3 VCAS VWE PD3 PD3B AVDD VSS
 *.PININFO IREF:I IB1:O IB2:O IB3:O VCAS:O VWE:O PD3:I PD3B:I AVDD:B VSS:B
 

@@ -1,4 +1,5 @@
 * Ring pair of the converter
+* SPDX-License-Identifier: Apache-2.0
 .include ring.spice
 
 .subckt cco IP IN EN RDY CKP CKN DVDD VSS

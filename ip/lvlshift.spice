@@ -1,4 +1,5 @@
 * level shifter, DVDD to AVDD, no static current
+* SPDX-License-Identifier: Apache-2.0
 .subckt lvlshift IN OUT OUTB DVDD AVDD VSS
 *.PININFO IN:I OUT:O OUTB:O DVDD:B AVDD:B VSS:B
 

@@ -1,4 +1,5 @@
 * op1: two-stage Miller op-amp driving CE, PMOS input in its own well
+* SPDX-License-Identifier: Apache-2.0
 .subckt op1 INP INN OUT IB PD3 PD3B AVDD VSS
 *.PININFO INP:I INN:I OUT:O IB:I PD3:I PD3B:I AVDD:B VSS:B
 

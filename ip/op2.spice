@@ -1,4 +1,5 @@
 * op2: two-stage Miller op-amp holding WE at VWE through the gate of Ms
+* SPDX-License-Identifier: Apache-2.0
 .subckt op2 INP INN OUT IB EN3 EN3B AVDD VSS
 *.PININFO INP:I INN:I OUT:O IB:I EN3:I EN3B:I AVDD:B VSS:B
 

@@ -1,4 +1,5 @@
 * Current-starved five-stage ring with RC-filtered bias and clock buffer
+* SPDX-License-Identifier: Apache-2.0
 .subckt ring ICTRL EN RDY CK DVDD VSS
 *.PININFO ICTRL:I EN:I RDY:I CK:O DVDD:B VSS:B
 

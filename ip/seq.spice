@@ -1,4 +1,5 @@
 * wake timer: RDY about 14 us after PD falls, cleared at once by PD
+* SPDX-License-Identifier: Apache-2.0
 .subckt seq PD EN RDY DVDD VSS
 *.PININFO PD:I EN:O RDY:O DVDD:B VSS:B
 

@@ -1,4 +1,5 @@
 * Cascoded steering mirror: EI_ref into WE, Ms family, P and N ring sources
+* SPDX-License-Identifier: Apache-2.0
 .subckt steer WE G IP IN IB VCAS EN3 EN3B AVDD VSS
 *.PININFO WE:B G:I IP:O IN:O IB:I VCAS:I EN3:I EN3B:I AVDD:B VSS:B
 

@@ -1,3 +1,4 @@
+# SPDX-License-Identifier: Apache-2.0
 """Drawn core of the ring pair (cco): writes build/layout/cco.gds."""
 
 import os

@@ -1,3 +1,4 @@
+# SPDX-License-Identifier: Apache-2.0
 # Generates doc/cco_layout.png from build/layout/cco.gds (run make layout first)
 import os
 import sys

@@ -1,3 +1,4 @@
+# SPDX-License-Identifier: Apache-2.0
 """Codes of the chan bench against the ring edges counted in their windows."""
 
 import os

@@ -1,3 +1,4 @@
+# SPDX-License-Identifier: Apache-2.0
 """Differential span of the ring pair from the core bench."""
 
 import os

@@ -1,3 +1,4 @@
+# SPDX-License-Identifier: Apache-2.0
 """Beat of the two rings of cco at small cell currents, from the lock study's runs."""
 
 import glob

@@ -1,3 +1,4 @@
+# SPDX-License-Identifier: Apache-2.0
 """Phase margins of the RE and WE loops from the probe runs of bench/loops.sp."""
 
 import glob

@@ -1,3 +1,4 @@
+# SPDX-License-Identifier: Apache-2.0
 """Ring oscillator edges: settled periods, frequency and the beat of two rings."""
 
 import numpy as np

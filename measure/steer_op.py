@@ -1,3 +1,4 @@
+# SPDX-License-Identifier: Apache-2.0
 """Table of steer cascode margins from steer_op run logs, for the datasheet."""
 
 import re

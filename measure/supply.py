@@ -1,3 +1,4 @@
+# SPDX-License-Identifier: Apache-2.0
 """Mean supply current and power of the channel from a bench's supply file."""
 
 import os

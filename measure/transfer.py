@@ -1,3 +1,4 @@
+# SPDX-License-Identifier: Apache-2.0
 """Span, INL and offset of the ring pair from one waveform file per current point."""
 
 import glob

@@ -1,3 +1,4 @@
+# SPDX-License-Identifier: Apache-2.0
 """Cell potential error of the potentiostat from bench/vcell.sp."""
 
 import os

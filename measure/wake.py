@@ -1,3 +1,4 @@
+# SPDX-License-Identifier: Apache-2.0
 """Wake-up time from the ring edges of the wake bench."""
 
 import os

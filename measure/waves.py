@@ -1,3 +1,4 @@
+# SPDX-License-Identifier: Apache-2.0
 """Waveform files written by ngspice's wrdata, and crossing times."""
 
 import math

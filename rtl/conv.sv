@@ -1,3 +1,4 @@
+// SPDX-License-Identifier: Apache-2.0
 // Each ring clocks its own 16-bit Gray counter. Both Gray words are captured on
 // every FS rising edge, then decoded at the next one and differenced with the
 // sample before, so CODE is the P count minus the N count over one FS period.

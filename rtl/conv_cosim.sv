@@ -1,3 +1,4 @@
+// SPDX-License-Identifier: Apache-2.0
 // conv behind one input and one output vector, because vlnggen orders the
 // ports of the top module by its own rule. d_cosim maps its first digital
 // node to the highest bit of each vector.

@@ -1,3 +1,4 @@
+# SPDX-License-Identifier: Apache-2.0
 """power.sp and steer_rout.sp repeat afe's wiring with an ammeter or a probe at some pins."""
 
 import os

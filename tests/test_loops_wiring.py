@@ -1,3 +1,4 @@
+# SPDX-License-Identifier: Apache-2.0
 """bench/loops.sp repeats afe's wiring with the two loops opened; the copies must agree."""
 
 import os

@@ -1,3 +1,4 @@
+// SPDX-License-Identifier: Apache-2.0
 // Lint case: an implicit net, which `default_nettype none must turn into an error
 `default_nettype none
 

@@ -58,3 +58,30 @@ Three attempts are recorded, all at tt. The later two judged the WE ammeter curr
 | 3b | bench current switched on at 25 us, with the corner at 1.4 kHz as built | 139.5 / 134.9 us |
 
 None of them reaches 100 us, so the design is kept as built and the row stays open. The recovery is set by the potentiostat rather than by the rings. Moving the Rf-Cf corner trades the RE loop's tail against the WE loop's margin: at 14.5 kHz the WE loop kept only 40 degrees at ff.
+
+## transfer: start-up periods counted
+Every edge from 0.5 us on was averaged, including each ring's first periods, which are short while the ring leaves its DC balance point. At ff, point 8, CKN's first period was 230 ns against 871 ns settled, and INL read 0.450%. The frequency of each ring is now taken from its settled periods only (measure/rings.py), and INL at ff reads 0.205% on the schematic.
+
+## transfer: rings locked through the shared time step
+At reltol 1e-4 and a 20 ns step cap, two rings within about 1 nA of balance held a fixed phase, whether or not they shared EN and RDY. Rings in separate simulations did not lock, and neither did the pair at a 0.5 ns cap or at reltol 1e-5, so the lock is the solver's. The transfer testbench caps its step at 0.5 ns, which costs about 3.2 CPU-s per simulated microsecond of the whole channel instead of 2.25. doc/ring_lock.md has the runs.
+
+## ngspice: option in a control block undone by reset
+An `option reltol` inside the control block is undone by `reset`, so a reltol swept that way silently ran at the default 1e-3. Each reltol needs its own `.option` card.
+
+## power: op1 at its source limit
+Under uic, op1's feedback node started at 0 V, so Cf held 1.1 V and op1 sat at its class-A source limit. The WE ammeter read -3.13, -1.93 and -0.73 uA where -1.2, 0 and +1.2 uA were set. The testbench now starts from the settled operating point and fails when the WE current is more than 10 nA off.
+
+## benches: eight copies of the cell
+The Randles cell and its stimulus were typed into eight testbenches, and the copies had drifted (V_in through 1 kohm in chan, 10 kohm elsewhere). They now include bench/cell.inc.
+
+## cco layout: input diodes split into fingers
+Each ring's input diode and bias PMOS were first split into two 0.5 um fingers, placed P N N P about the centre. The narrow-width threshold shift made the mirror ratio to the 1 um starving units fall at low current, and INL rose to 0.9% against 0.22% on the schematic. Each diode is one 1 um device again, with the two rings' diodes side by side at the centre in mirror image.
+
+## cco layout: ring frequency halved by its wiring
+The first layout routed all ring nodes in a channel of 16 adjacent tracks, with the clock buffer far from stage 1. Ring nodes carried 6.5 to 14.5 fF, and neighbours switching in opposite directions coupled through their Miller capacitance, so the rings ran at 2.57 MHz at zero current and the slow ring gave too few edges at +-1.2 uA. The channel now has 10 tracks with a static or empty track beside every switching one, VP shielded by VN, minimum-width signal wires and the buffer beside stage 1. Ring nodes carry 4.4 to 9.7 fF, and the rings run about 35% slower than the schematic.
+
+## cco layout: rule faults while drawing
+li.5 (li enclosure of the source and drain contacts), licon.2 and ct.2 (contacts doubled where guard strips cross) and off-grid via3 in the MIM contact array were found by the DRC decks and fixed in the script.
+
+## seq: timer past 20 us with high passives
+With the timer capacitor as NMOS gates on TIMER, the gate passed its threshold during the ramp, so the capacitance changed along the ramp, and t_seq reached 22 us at ff, 85 C with high passives. The capacitor is now NMOS gate oxide held in inversion (gate on DVDD, channel on TIMER), whose capacitance follows the oxide over the whole ramp.
