@@ -50,13 +50,14 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 * The end points run longer because their slow ring, at 0.2 uA and below with
-* mismatch, needs over 20 us for ten periods.
+* mismatch, runs near 0.45 MHz in the extracted core and needs 40 us for
+* ten settled periods with margin.
 let point = 0
 foreach current -1.2u -0.9u -0.6u -0.3u 0 0.3u 0.6u 0.9u 1.2u
   alterparam icell=$current
   reset
   if point eq 0 or point eq 8
-    tran 0.5n 22u 0.5u
+    tran 0.5n 40u 0.5u
   else
     tran 0.5n 12u 0.5u
   end
