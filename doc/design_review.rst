@@ -161,7 +161,7 @@ run.
      - A test compares every device and wire load of afe with each of these testbenches, apart from the loop breaks, ammeters and probes.
      - tests/test_loops_wiring.py and tests/test_bench_wiring.py, each with cases that must fail.
    * - F8
-     - While wake is pending, the first valid code at FS above about 10 kHz comes before the channel has settled. At 20 kHz VALID rises 100 to 150 us after PD falls, and wake takes longer.
+     - While wake is pending, the first valid code at FS above about 10 kHz comes before the channel has settled. At 20 kHz the first valid window starts 100 to 150 us after PD falls, and wake takes longer.
      - misleads a user
      - The README and the datasheet say so plainly.
      - wake and chan, CI.

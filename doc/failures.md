@@ -85,3 +85,7 @@ li.5 (li enclosure of the source and drain contacts), licon.2 and ct.2 (contacts
 
 ## seq: timer past 20 us with high passives
 With the timer capacitor as NMOS gates on TIMER, the gate passed its threshold during the ramp, so the capacitance changed along the ramp, and t_seq reached 22 us at ff, 85 C with high passives. The capacitor is now NMOS gate oxide held in inversion (gate on DVDD, channel on TIMER), whose capacitance follows the oxide over the whole ramp.
+
+## transfer: too few edges at the end points of the extracted core
+With the extracted core, two of the eight mismatch samples at tt gave no span or INL: at -1.2 uA the slow ring ran near 0.45 MHz and gave only 10 edges in the 22 us end-point run, against 11 needed for ten settled periods. The end points now run for 40 us. Those two samples then read an INL of 0.84% and 0.90%, the worst of the eight, because the slow ring is least linear near 0.2 uA.
+
