@@ -11,14 +11,7 @@ RUNS = (("core_1.2u.txt", 1), ("core_-1.2u.txt", -1))
 
 def difference(path):
     """(f_P, f_N) in Hz over the settled periods of one run."""
-    data = waves.read(path)
-    time = waves.column(data, "time")
-    try:
-        high = rings.settled_frequency(time, waves.column(data, "v(ckp)"))
-        low = rings.settled_frequency(time, waves.column(data, "v(ckn)"))
-    except waves.MeasureError as error:
-        raise waves.MeasureError(f"{path}: {error}") from None
-    return high, low
+    return rings.pair_frequencies(waves.read(path), path)
 
 
 def span(pairs):

@@ -54,6 +54,16 @@ def settled_frequency(time, clock, least=LEAST_PERIODS):
     return frequency(settled(rising_edges(time, clock), least))
 
 
+def pair_frequencies(data, path):
+    """(f_P, f_N) in Hz over the settled periods of CKP and CKN in one read waveform file."""
+    time = waves.column(data, "time")
+    try:
+        return (settled_frequency(time, waves.column(data, "v(ckp)")),
+                settled_frequency(time, waves.column(data, "v(ckn)")))
+    except waves.MeasureError as error:
+        raise waves.MeasureError(f"{path}: {error}") from None
+
+
 def beat(edges_p, edges_n):
     """(beat in Hz, least and greatest relative phase in cycles) of two rings.
 

@@ -14,21 +14,11 @@ from measure import rings, waves
 POINTS = 9
 
 
-def ring_frequency(time, clock):
-    """Mean frequency of one ring output over its settled periods, start-up excluded."""
-    return rings.settled_frequency(time, clock)
-
-
 def point(path):
     """(I_cell, f_P, f_N) of one point file: I_cell in A as the window's mean, frequencies in Hz."""
     data = waves.read(path)
-    time = waves.column(data, "time")
     current = float(np.mean(waves.column(data, "icell")))
-    try:
-        high = ring_frequency(time, waves.column(data, "v(ckp)"))
-        low = ring_frequency(time, waves.column(data, "v(ckn)"))
-    except waves.MeasureError as error:
-        raise waves.MeasureError(f"{path}: {error}") from None
+    high, low = rings.pair_frequencies(data, path)
     return current, high, low
 
 

@@ -1,12 +1,9 @@
 # SPDX-License-Identifier: Apache-2.0
 """power.sp and steer_rout.sp repeat afe's wiring with an ammeter or a probe at some pins."""
 
-import os
 import re
 
-from test_loops_wiring import afe_devices, bench_devices
-
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+from wiring import differences, read
 
 # each block's supply pins go through their own ammeter in power.sp
 POWER = {
@@ -20,37 +17,19 @@ POWER = {
 STEER_ROUT = {("XCCO", "IP"): "IP_RING", ("XCCO", "IN"): "IN_RING"}
 
 
-def differences(afe_text, bench_text, renames):
-    afe = afe_devices(afe_text)
-    bench = bench_devices(bench_text)
-    found = []
-    for name, words in afe.items():
-        want = [renames.get((name, word.upper()), "0" if word.upper() == "VSS" else word).upper() for word in words]
-        if name not in bench:
-            found.append(f"{name} is missing")
-        elif [word.upper() for word in bench[name]] != want:
-            found.append(f"{name}: afe {' '.join(words)} against {' '.join(bench[name])}")
-    return found
-
-
-def read(*parts):
-    with open(os.path.join(ROOT, *parts)) as handle:
-        return handle.read()
-
-
 def test_power_repeats_afe():
-    assert differences(read("ip", "afe.spice"), read("bench", "power.sp"), POWER) == []
+    assert differences(read("ip", "afe.spice"), read("bench", "power.sp"), POWER, "power.sp") == []
 
 
 def test_steer_rout_repeats_afe():
-    assert differences(read("ip", "afe.spice"), read("bench", "steer_rout.sp"), STEER_ROUT) == []
+    assert differences(read("ip", "afe.spice"), read("bench", "steer_rout.sp"), STEER_ROUT, "steer_rout.sp") == []
 
 
 def test_block_on_the_shared_supply_is_found():
     power = re.sub(r"(?m)^(Xop2 .*) avdd_op2 0 op2$", r"\1 AVDD 0 op2", read("bench", "power.sp"))
-    assert any(line.startswith("XOP2") for line in differences(read("ip", "afe.spice"), power, POWER))
+    assert any(line.startswith("XOP2") for line in differences(read("ip", "afe.spice"), power, POWER, "power.sp"))
 
 
 def test_ring_input_without_probe_is_found():
     bench = read("bench", "steer_rout.sp").replace("Xcco IP_RING IN_RING", "Xcco IP IN_RING")
-    assert any(line.startswith("XCCO") for line in differences(read("ip", "afe.spice"), bench, STEER_ROUT))
+    assert any(line.startswith("XCCO") for line in differences(read("ip", "afe.spice"), bench, STEER_ROUT, "steer_rout.sp"))
