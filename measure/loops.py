@@ -82,6 +82,8 @@ def measure(folder):
         for end in ends(folder):
             frequency, near, far, through = probe_runs(folder, loop, end)
             results.append(margin(frequency, tian(near, far, through)))
+            print(f"{loop} loop at V_cell = {end} V: {results[-1][0]:.1f} deg, "
+                  f"crossover {results[-1][1] / 1e3:.2f} kHz, DC gain {results[-1][2]:.1f} dB")
         worst = min(results, key=lambda result: result[0])
         figures[name] = worst[0]
         figures[f"ugf_{loop}_khz"] = worst[1] / 1e3

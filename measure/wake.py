@@ -59,20 +59,23 @@ def measure_file(path, vdd):
     return wake_time(edges_p, edges_n, time[-1])
 
 
-def measure(folder):
-    """wake_us, the worse of the two polarities."""
+def measure(folder, names=("wake_pos.txt", "wake_neg.txt")):
+    """wake_us, the worst of the runs named (both polarities of the wake bench)."""
     vdd = waves.supply("vdd")
     worst = None
-    for name in ("wake_pos.txt", "wake_neg.txt"):
+    for name in names:
         value, settled = measure_file(os.path.join(folder, name), vdd)
         print(f"{name[:-4]}: {value * 1e6:.2f} us to within 0.5% of {settled / 1e6:.4f} MHz")
         worst = value if worst is None else max(worst, value)
     return {"wake_us": worst * 1e6}
 
 
-def main():
+def main(names=()):
+    """The wake bench's two runs, or the record runs named."""
+    if names:
+        return waves.run("wake", lambda folder: measure(folder, tuple(names)))
     return waves.run("wake", measure)
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

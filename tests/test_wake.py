@@ -73,3 +73,19 @@ def test_missing_file_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     assert wake.main() == 1
+
+
+def test_named_record_run(tmp_path, monkeypatch, capsys):
+    write_wake(tmp_path / "wake_record.txt", 0.1, 8e-6)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert wake.main(["wake_record.txt"]) == 0
+    figure = [line for line in capsys.readouterr().out.splitlines() if line.startswith("wake_us")]
+    assert float(figure[0].split("=")[1]) == pytest.approx(expected(1e6, 8e6, 8e-6) * 1e6, abs=0.3)
+
+
+def test_named_record_missing_fails(tmp_path, monkeypatch):
+    write_wake(tmp_path / "wake_pos.txt", 0.1, 8e-6)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert wake.main(["wake_record.txt"]) == 1

@@ -1,0 +1,18 @@
+wake-up to V_cell = -0.7 V from a cell at rest
+* SPDX-License-Identifier: Apache-2.0
+.param vcell = -0.7
+.param icell = 0
+.include ip/afe.spice
+.include records/wake_body.inc
+
+* electrodes and Cdl at 0 V; the Randles cell alone carries about -1.08 uA
+.ic v(CE)=0 v(RE)=0 v(WE_CELL)=0 v(WE)=0
+
+.control
+set wr_singlescale
+set wr_vecnames
+save CKP CKN RE WE_CELL
+tran 20n 800u uic
+wrdata wake_record.txt v(CKP) v(CKN) v(WE_CELL,RE)
+.endc
+.end

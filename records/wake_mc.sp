@@ -1,0 +1,18 @@
+wake-up from rest, +1.2 uA, for mismatch samples
+* SPDX-License-Identifier: Apache-2.0
+.param vcell = 0
+.param icell = 1.2u
+.include ip/afe.spice
+.include records/wake_body.inc
+
+* cell at rest: electrodes and Cdl at 0 V
+.ic v(CE)=0 v(RE)=0 v(WE_CELL)=0 v(WE)=0
+
+.control
+set wr_singlescale
+set wr_vecnames
+save CKP CKN RE WE_CELL
+tran 20n 250u uic
+wrdata wake_record.txt v(CKP) v(CKN) v(WE_CELL,RE)
+.endc
+.end
