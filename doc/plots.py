@@ -7,6 +7,7 @@ writes doc/transfer_tt.png, doc/wake_tt.png, doc/power_tt.png, doc/model_spectru
 and doc/cv_scan_tt.png, all generated files.
 """
 
+import json
 import os
 import sys
 
@@ -114,26 +115,37 @@ def spectrum_plot(folder):
     axis.set_xlim(0, frequency[-1])
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("power (dBFS)")
-    axis.set_title("Model spectrum, +-1.0 uA 10 Hz sine, FS = 1 kHz, 4000 samples, tt")
+    axis.set_title("Model spectrum, +-1.0 uA at 10 Hz, FS = 1 kHz, tt")
     axis.grid(True)
     figure.tight_layout()
     figure.savefig(os.path.join(HERE, "model_spectrum_tt.png"), dpi=90, metadata=MODEL_NOTE)
 
 
 def cv_plot(folder):
-    potential, current, sweep = read_columns(os.path.join(folder, "cv.csv"), ["v_cell_v", "current_na", "sweep"])
-    figure, axis = plt.subplots(figsize=(6, 4))
-    for direction, label in ((1, "forward (oxidation)"), (-1, "return (reduction)")):
+    potential, current, subtracted, sweep = read_columns(
+        os.path.join(folder, "cv.csv"), ["v_cell_v", "current_na", "subtracted_na", "sweep"])
+    path = os.path.join(folder, "model.json")
+    if not os.path.isfile(path):
+        raise SystemExit(f"plots: no {path}")
+    with open(path) as handle:
+        peak = json.load(handle)["figures"]["peak"]
+
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 6), sharex=True)
+    for direction, label in ((1, "forward"), (-1, "return")):
         chosen = sweep == direction
-        axis.plot(potential[chosen], current[chosen], linewidth=0.8, label=label)
-    forward = sweep == 1
-    peak = np.argmax(np.where(forward, current, -np.inf))
-    axis.plot(potential[peak], current[peak], "rv", label=f"located peak, {potential[peak] * 1e3:+.1f} mV")
-    axis.set_xlabel("V_cell (V)")
-    axis.set_ylabel("background-subtracted current (nA)")
-    axis.set_title("Model CV scan, 100 mV/s, 0.226 uA peak at +0.1 V, tt")
-    axis.grid(True)
-    axis.legend(loc="lower right")
+        top.plot(potential[chosen], current[chosen], linewidth=0.8, label=label)
+        bottom.plot(potential[chosen], subtracted[chosen], linewidth=0.8, label=label)
+    for side, marker in (("oxidation", "rv"), ("reduction", "b^")):
+        bottom.plot(peak[f"{side}_v"], peak[f"{side}_a"] * 1e9, marker,
+                    label=f"located {side} peak, {peak[side + '_v'] * 1e3:+.2f} mV")
+    top.set_ylabel("I_cell from the codes (nA)")
+    top.set_title("Model CV scan, 100 mV/s, 0.226 uA peak at +0.1 V, tt")
+    top.grid(True)
+    top.legend(loc="upper left")
+    bottom.set_xlabel("V_cell (V)")
+    bottom.set_ylabel("background subtracted (nA)")
+    bottom.grid(True)
+    bottom.legend(loc="lower left", fontsize="small")
     figure.tight_layout()
     figure.savefig(os.path.join(HERE, "cv_scan_tt.png"), dpi=90, metadata=MODEL_NOTE)
 

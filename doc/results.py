@@ -17,6 +17,9 @@ ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 CORNERS = ["tt", "ss", "ff"]
 NETLISTS = {"layout": "extracted"}
 
+# Figures that come from no netlist of signoff's, by the bench that prints them
+SOURCES = {"model": "model", "logic": "RTL (Icarus)", "flow": "stock flow"}
+
 
 def specs(config):
     """[[spec]] entries of a configuration and of every file it includes, by row name."""
@@ -108,7 +111,7 @@ def pending(path=os.path.join(ROOT, "signoff", "pending")):
 
 def table(pairs):
     open_items = pending()
-    lines = ["| Configuration | Row | Limit | Unit | " + " | ".join(CORNERS) + " | Other | Netlist | Status |",
+    lines = ["| Configuration | Row | Limit | Unit | " + " | ".join(CORNERS) + " | Other | Source | Status |",
              "|---|---|---|---|" + "---|" * len(CORNERS) + "---|---|---|"]
     for config, path in pairs:
         rows = specs(config)
@@ -122,7 +125,11 @@ def table(pairs):
             unit = next(iter(found.values()))[1] if found else spec.get("unit", "")
             cells = [f"{found[c][0]:.4g}" if c in found else "" for c in CORNERS]
             other = ", ".join(f"{where} {value:.4g}" for where, (value, _, _) in found.items() if where not in CORNERS)
-            netlists = ", ".join(sorted({NETLISTS.get(netlist, netlist) for _, _, netlist in found.values()})) or "none"
+            bench = spec["figure"].split(".")[0]
+            if bench in SOURCES and found:
+                netlists = SOURCES[bench]
+            else:
+                netlists = ", ".join(sorted({NETLISTS.get(netlist, netlist) for _, _, netlist in found.values()})) or "none"
             verdict = status(spec, found)
             if f"{name}:spec:{row}" in open_items:
                 verdict += ", pending"
@@ -132,7 +139,8 @@ def table(pairs):
 
 
 def run_times(pairs):
-    """Wall time of each bench run, from its run folder: the deck is written first, the post's log last."""
+    """Wall time of each bench run, from its run folder: the deck or the command's header is written first,
+    the last log last."""
     lines = ["| Configuration | Testbench | " + " | ".join(CORNERS) + " | Mismatch samples (longest) |",
              "|---|---|" + "---|" * len(CORNERS) + "---|"]
     for config, path in pairs:
@@ -145,11 +153,12 @@ def run_times(pairs):
             seconds = {}
             for run in sorted(os.listdir(bench_folder)):
                 run_folder = os.path.join(bench_folder, run)
-                deck = os.path.join(run_folder, "run.sp")
-                if not os.path.isfile(deck):
+                first = [os.path.join(run_folder, name) for name in ("run.sp", "header.spice")]
+                first = [path for path in first if os.path.isfile(path)]
+                if not first:
                     continue
                 last = max(os.path.getmtime(os.path.join(run_folder, entry)) for entry in os.listdir(run_folder))
-                seconds[run] = last - os.path.getmtime(deck)
+                seconds[run] = last - os.path.getmtime(first[0])
             cells = [f"{seconds[c]:.0f} s" if c in seconds else "" for c in CORNERS]
             samples = [value for run, value in seconds.items() if run not in CORNERS]
             longest = f"{max(samples):.0f} s ({len(samples)} runs)" if samples else ""

@@ -38,6 +38,16 @@ def test_stretch_and_reported(tmp_path):
     assert row(markdown, "ioffset").endswith("| extracted | reported |")
 
 
+def test_source_of_model_logic_and_flow_rows(tmp_path):
+    path = write(tmp_path, "row,where,value,unit,netlist\nsndr,tt,52.1,dB,schematic\n"
+                 "logic_bench,tt,1,count,schematic\nsetup_slack,tt,22.6,ns,schematic\nspan,tt,12.4,MHz,schematic\n")
+    markdown = results.table([("signoff/chan.toml", path)])
+    assert row(markdown, "sndr").endswith("| model | met |")
+    assert row(markdown, "logic_bench").endswith("| RTL (Icarus) | not met |")
+    assert row(markdown, "setup_slack").endswith("| stock flow | met |")
+    assert row(markdown, "span").endswith("| schematic | met |")
+
+
 def test_unknown_row_fails(tmp_path):
     path = write(tmp_path, "row,where,value,unit,netlist\nno_such_row,tt,1,V,schematic\n")
     with pytest.raises(SystemExit):

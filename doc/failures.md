@@ -89,3 +89,12 @@ With the timer capacitor as NMOS gates on TIMER, the gate passed its threshold d
 ## transfer: too few edges at the end points of the extracted core
 With the extracted core, two of the eight mismatch samples at tt gave no span or INL: at -1.2 uA the slow ring ran near 0.45 MHz and gave only 10 edges in the 22 us end-point run, against 11 needed for ten settled periods. The end points now run for 40 us. Those two samples then read an INL of 0.84% and 0.90%, the worst of the eight, because the slow ring is least linear near 0.2 uA.
 
+
+## logic testbench: no reset from time zero
+With PD set high at time zero, the first run of the Icarus testbench gave unknown codes in four windows. conv's asynchronous reset acts on the rising edge of PD, and a level held from time zero gives no edge. The testbench now raises PD out of X at 1 ns. The RTL was not at fault.
+
+## flow: counter power a thousand times too high
+The first power figure of the flow script was 57 mW. OpenSTA's `set_power_activity -density` counts transitions per Liberty time unit (ns), not per second. The densities are now given per ns, and the figure is 16.9 uW.
+
+## flow: OpenROAD crash in the fanout check
+`sta::max_fanout_violation_count` stops OpenROAD 26Q2 with signal 11 on conv. The fanout count is left out of flow.violations, because sky130hd sets no fanout limit.
