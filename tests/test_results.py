@@ -69,3 +69,21 @@ def test_missing_header_fails(tmp_path):
 def test_missing_file_fails(tmp_path):
     with pytest.raises(SystemExit):
         results.values(str(tmp_path / "absent.csv"))
+
+
+def test_datasheet_table_replaced_between_markers(tmp_path):
+    values = write(tmp_path, "row,where,value,unit,netlist\nipd,tt,0.2,nA,schematic\n")
+    page = tmp_path / "datasheet.md"
+    page.write_text(f"# Sheet\n\n{results.BEGIN}\nold table\n{results.END}\n\nLater text.\n")
+    assert results.main(["--run", "run X", "--datasheet", str(page), f"signoff/chan.toml={values}"]) == 0
+    text = page.read_text()
+    assert "old table" not in text and "Later text." in text
+    assert "| chan | ipd | at most 100 | nA | 0.2 |" in text
+
+
+def test_datasheet_without_markers_fails(tmp_path):
+    values = write(tmp_path, "row,where,value,unit,netlist\nipd,tt,0.2,nA,schematic\n")
+    page = tmp_path / "datasheet.md"
+    page.write_text("# Sheet\n")
+    with pytest.raises(SystemExit):
+        results.main(["--run", "run X", "--datasheet", str(page), f"signoff/chan.toml={values}"])
