@@ -45,7 +45,7 @@ First review
      - Waking away from rest charges Cdl through WE at EI_ref at most, which takes hundreds of microseconds.
      - blocks wake outside its stated condition
      - The specified wake starts from rest. Other starts are to be a recorded run and a datasheet figure.
-     - Recorded wake at -0.7 V, +0.8 V and Cdl at +-0.3 V, at ss: not built yet (listed as pending).
+     - Recorded runs at ss (``make records``, records/records.toml): 751 us to V_cell = -0.7 V and 1115 us to +0.8 V from a cell at rest, 502 us with Cdl left at +0.3 V, and no settling within 600 us with Cdl at -0.3 V. All miss 100 us, as the finding expects; the datasheet lists them.
    * - R5
      - The ring filter started from its rail and needed 8 to 9 tau of 6.3 us at ss, so wake reached 101 to 117 us.
      - blocks wake at ss
@@ -55,27 +55,27 @@ First review
      - Any V_cell change after wake shows as Cdl dV/dt at WE, so an untrimmed offset settling with tau 27 us still costs 20 nA at 100 us.
      - degrades wake margin
      - Loops settle well under 20 us (crossovers of 35 and 23 kHz at tt).
-     - Recorded wake over 8 fixed-seed mismatch samples at tt: not built yet (listed as pending).
+     - Recorded wake over 8 fixed-seed mismatch samples at tt, +1.2 uA (``make records``): 186, 167, 214 and 163 us in four samples, and four not settled within the 250 us run, where the N ring at 0.2 uA starts late. The datasheet lists them.
    * - R7
      - OP2 compensated at the largest gm of Ms lost its margin at +0.8 V, where Ms carries 0.37 uA.
      - blocks pm_op2
      - OP2 has 2.2 pF with a 120 kohm zero resistor, with the gates of Ms and its copies as the load.
-     - loops at both window ends, CI. The recorded sweep of Ms current outside CI is not built yet.
+     - loops at both window ends, CI. Recorded sweep of the WE loop at seven cell potentials from -0.7 to +0.8 V at tt, ss and ff (``make records``, the loops testbench with a longer list): the margin is least at +0.8 V (65.6, 65.4 and 62.9 degrees) and at least 76 degrees elsewhere.
    * - R8
      - The first plan's benches came to about 2,200 CPU-minutes with mismatch and faults.
      - blocks every row
      - No maximum step below 1 ns, interpolated crossings, 9 transfer points, faults on the short pd bench, only measured nodes saved. The ring benches need reltol = 1e-4 (doc/failures.md), which costs about 2.4 CPU-s per simulated microsecond, so wake runs over its 5 CPU-minute budget.
-     - Each testbench's run time in the CI run is in doc/results.md, and the whole run's wall time in the README. wake, chan and transfer run over the 5 minute budget (listed as pending).
+     - Each testbench's run time in the CI run is in doc/results.md, and the whole run's wall time in the README. wake, chan and transfer run over the 5 minute budget (listed as pending). The model bench prints the CPU time of its ngspice runs (cpu_s), 205 to 226 s a corner.
    * - R9
      - 4096 samples at 1 kHz hold 40.96 cycles of 10 Hz, so an ideal channel reads 23 dB.
      - blocks sndr
      - 4000 samples holding exactly 40 cycles.
-     - The model and its SNDR routine are not built yet (listed as pending).
+     - tests/test_model.py: the SNDR routine on an ideal 12-bit quantized sine (within 0.5 dB of 74.0 dB) and on a tone with -60 dB HD3. model, CI.
    * - R10
      - 1% end-point INL leaves under 1 dB of SNDR margin.
      - degrades sndr margin
      - INL design target 0.5%.
-     - transfer at every corner and over 8 mismatch samples, CI.
+     - transfer at every corner and over 8 mismatch samples, and model (SNDR from the fitted rings), CI. The 64,000-sample spectrum of ``make model-records`` at tt puts HD3 at -52.5 dBc.
    * - R11
      - The power table mixed operating points, leaving a 3% margin.
      - degrades power margin
@@ -85,7 +85,7 @@ First review
      - Floating electrodes drift toward a rail in power-down, and a bench that sets RE to V_in hides the recovery.
      - hides a wake failure
      - The wake bench starts every electrode and Cdl at 0 V.
-     - wake from 0 V, CI. The recorded run from AVDD is not built yet (listed as pending).
+     - wake from 0 V, CI. Recorded run from AVDD at tt, +1.2 uA (``make records``): Cdl is driven to -0.39 V, the N ring stalls from 265 us, and nothing settles within the 400 us run.
 
 Second review
 -------------
@@ -180,3 +180,50 @@ run.
      - degrades matching
      - Each diode and bias branch stays one 1 um device, and the two rings' devices sit side by side at the centre in mirror image with dummies beside them. Common-centroid placement needs the starving units resized with them (listed as pending).
      - LVS and core_span on the extracted core, cco.toml, CI.
+
+Review of the model and the logic
+---------------------------------
+
+These findings came up while the model and the logic's own testbenches were
+built, and were read from their runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - M1
+     - The plan sweeps steer and cco for the model's fits with bias and op2 alone. With WE loaded only by its wire capacitance, the WE loop oscillated near 4.5 MHz at ss and pulled the slow ring by 3%.
+     - wrong model fits at ss
+     - The sweep runs on the whole analog top with the Randles cell as WE's load, at about 2.5 CPU-s per simulated microsecond. model_agree then compares two runs of one circuit at different step caps, so it checks the fits, their interpolation and the step, and no longer a second circuit.
+     - model at tt, ss and ff, CI (agree_pct under 0.15%).
+   * - M2
+     - Taking the largest sample of the background-subtracted scan as the peak gave 1.24 mV of error at tt with 0.75 nA rms of estimated noise.
+     - degrades peak margin
+     - The peak finder fits a parabola through the samples above 80% of the top, and fails when the peak does not fall to half its height on both sides.
+     - tests/test_model.py (a known peak, a mirrored reduction peak, a truncated record). model, CI.
+   * - M3
+     - The planted N-mirror fault (one input unit of the N path's PMOS mirror left out, k of 1 on the N ring) reads 47.1 dB of SNDR at ff, above the row.
+     - the fault escapes one corner
+     - None needed: the fault reads 37.9 dB at tt and 33.3 dB at ss, so the sndr row catches it.
+     - [[fault]] tests/faults/steer_n_mirror_input.patch, CI.
+   * - M4
+     - ngspice has no periodic noise analysis, so the rings' jitter can't be simulated.
+     - model noise is an estimate
+     - The front end's noise at IP and IN from .noise, referred to each ring's current and frequency, stands in as white frequency noise from a seeded generator. The rings' own phase noise is left out, and every output calls the figure an estimate. Two level-shifter NMOS that are fully on give nan noise (the kit's negative thermal noise) and are left out of the sum with a note in the log.
+     - model, CI (noise_estimate_na about 1.1 nA rms, 0.4 dB of SNDR at tt).
+   * - L1
+     - With PD high from time zero, conv's asynchronous reset sees no rising edge, so the first testbench run gave unknown codes.
+     - hides a reset failure in the testbench
+     - The testbench raises PD out of X at 1 ns. The product resets on the edge of PD as its header says.
+     - logic (logic_bench and logic_reset), CI.
+   * - L2
+     - A ring edge at the same instant as an FS edge may fall in either window in a zero-delay simulation.
+     - false failures in logic_bench
+     - The reference model allows one count of error for such a coincident edge at each bound of a window, and counts edges 1 ps apart exactly.
+     - logic, CI, and the planted fault tests/faults/conv_valid_early.patch.
+

@@ -98,3 +98,21 @@ The first power figure of the flow script was 57 mW. OpenSTA's `set_power_activi
 
 ## flow: OpenROAD crash in the fanout check
 `sta::max_fanout_violation_count` stops OpenROAD 26Q2 with signal 11 on conv. The fanout count is left out of flow.violations, because sky130hd sets no fanout limit.
+
+## model: WE loop oscillating in a sweep of the blocks alone
+The first model sweep simulated bias, op2, steer and cco with WE loaded only by its 200 fF wire load. At ss the WE loop oscillated near 4.5 MHz, growing fivefold each microsecond to 15 nA peak to peak of WE current, and pulled the slow ring by 3% over its last periods. The sweep now runs on the whole analog top with the Randles cell as WE's load.
+
+## model: silent ngspice crash on an inner node
+ngspice 45 stopped with signal 11 and no message on a current source tied to a top-level node `ip`, which exists only inside afe. The deck now names the node `xafe.ip`.
+
+## model: sweep too short at ff
+At ff and 85 C the slow ring at +-1.2 uA runs at 0.80 MHz, slower than at tt, so 10 us left only 4 periods after settling and the bench failed. Each point now runs for 3 us plus six periods of the slow ring at ff (11 us at the end points).
+
+## model: peak finder limited by noise
+Taking the largest sample of the background-subtracted scan as the peak gave 1.24 mV of error at tt with 0.75 nA rms of estimated noise in the record. A parabola through the samples above 80% of the top gives 0.006 mV.
+
+## model: over the CPU budget
+The first model bench took 316 CPU-s at tt with four mismatch seeds and 9 us agreement points. Three seeds, 8.5 us agreement points and shorter sweep points bring it to 205 to 226 CPU-s a corner.
+
+## records: wake away from rest and over mismatch
+The recorded wake runs miss the specification's 100 us, as the design review expected for starts away from rest: 751 us to V_cell = -0.7 V and 1115 us to +0.8 V at ss, 502 us with Cdl left at +0.3 V, and no settling within 600 us at -0.3 V. From rest over 8 mismatch samples at tt, four samples settle in 163 to 214 us and four not within 250 us, because a low N-ring current at +1.2 uA starts that ring late. These stay open with the wake row.
