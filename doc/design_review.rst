@@ -65,7 +65,7 @@ First review
      - The first plan's benches came to about 2,200 CPU-minutes with mismatch and faults.
      - blocks every row
      - No maximum step below 1 ns, interpolated crossings, 9 transfer points, faults on the short pd bench, only measured nodes saved. The ring benches need reltol = 1e-4 (doc/failures.md), which costs about 2.4 CPU-s per simulated microsecond, so wake runs over its 5 CPU-minute budget.
-     - Each testbench's run time in the CI run is in doc/results.md, and the whole run's wall time in the README. wake, chan and transfer run over the 5 minute budget (listed as pending). The model bench prints the CPU time of its ngspice runs (cpu_s), 205 to 226 s a corner.
+     - Each testbench's run time in the CI run is in doc/results.md, and the whole run's wall time in the README. wake and transfer run over the 5 minute budget (listed as pending), and chan took 203 to 250 s a corner in the CI run of commit ba06416. The model bench prints the CPU time of its ngspice runs (cpu_s), 221 to 238 s a corner in the CI run of commit ba06416.
    * - R9
      - 4096 samples at 1 kHz hold 40.96 cycles of 10 Hz, so an ideal channel reads 23 dB.
      - blocks sndr

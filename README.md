@@ -21,13 +21,15 @@ I_cell is the current leaving the WE pin into the cell, positive for oxidation (
 
 ## Results
 
-The results table is doc/results.md. It is written by doc/results.py from signoff's values of the CI run of commit 66805d4 (`bash .ci/run` in a fresh clone, 31 minutes on 8 cores), and it also gives the run time of every testbench run. `make test` prints the same table for its own run. Rows that are not met stand in signoff/pending, which CI prints.
+The results table is doc/results.md, and the datasheet (doc/datasheet.md) carries the same table. Both are written by doc/results.py from signoff's values of the CI run of commit ba06416 (`bash .ci/run` in a fresh clone, 30 minutes on 8 cores), and results.md also gives the run time of every testbench run. `make test` prints the same table for its own run. Rows that are not met stand in signoff/pending, which CI prints.
 
-The ring pair (cco) is drawn (layout/cco.py, 9222.6 um2) and passes DRC in KLayout's deck and Magic's full rules and LVS in signoff/cco.toml. Every testbench of signoff/chan.toml simulates cco as extracted from that layout (Magic, capacitance only) with the other blocks as schematics with junction areas and estimated wire loads, so span, inl, span_mc, inl_mc and core_span are extracted figures and the other rows are schematic figures with the extracted core. afe keeps its estimated wire loads on the nets between the blocks (IP, IN, CKP and CKN among them), which lie outside the drawn core. The wiring of the core (469 fF in all) makes the rings about 35% slower than the schematic, so the span at tt is 12.4 MHz against 19.34 MHz on the schematic core (CI run of commit 41cb571). No figure comes from the model yet.
+The ring pair (cco) is drawn (layout/cco.py, 9222.6 um2) and passes DRC in KLayout's deck and Magic's full rules and LVS in signoff/cco.toml. Every transistor testbench of signoff/chan.toml simulates cco as extracted from that layout (Magic, capacitance only) with the other blocks as schematics with junction areas and estimated wire loads, so span, inl, span_mc, inl_mc and core_span are extracted figures and the other transistor rows are schematic figures with the extracted core. afe keeps its estimated wire loads on the nets between the blocks (IP, IN, CKP and CKN among them), which lie outside the drawn core. The wiring of the core (469 fF in all) makes the rings about 35% slower than the schematic, so the span at tt is 12.4 MHz against 19.34 MHz on the schematic core (CI run of commit 41cb571).
 
-In that run the channel meets every transistor row but wake at tt, ss and ff: V_cell error, span and INL at the corners and over 8 mismatch samples, power-down current, active power, the whole channel's codes against its counted ring edges, and both loops' phase margins. The stretch INL of 0.3% is met at every corner. The wake row is not met (206.7, 185.0 and 160.7 us at tt, ss and ff against 100 us), so at an FS above about 10 kHz the first valid code comes before the channel has settled. At 20 kHz the first valid window starts 100 to 150 us after PD falls, while the differential frequency needs 161 to 207 us to come within 0.5% of its settled value. Until the wake row is met, the first valid codes of a scan at such rates must be discarded by the host.
+sndr, peak and model_agree are model figures. The model (model/) fits both rings at each corner to a sweep of the whole analog chain with the extracted core, adds the mismatch offset and an estimate of the front end's noise from .noise, and integrates and counts the ring phases as the counters do. logic_bench and logic_reset come from conv's own testbench and reset test in Icarus (rtl/tb/), and flow_violations, setup_slack and hold_slack from the stock OpenROAD flow on sky130hd (flow/), which also reports the counter power and the cells' leakage.
 
-Other runs: each block's shortest testbench at six crossings of the specification's ranges (doc/crossings.md, `make crossings`), the ring-locking study (doc/ring_lock.md) and the steer operating point (doc/steer_op.md, schematic, before the core was drawn).
+In that run the channel meets every row but wake at tt, ss and ff: V_cell error, span and INL at the corners and over 8 mismatch samples, power-down current, active power, the whole channel's codes against its counted ring edges, both loops' phase margins, the model's SNDR, peak location and agreement, the logic's testbench and reset test, and the flow's violations and slack. The stretch rows of INL (0.3%) and SNDR (50 dB) are met at every corner. The wake row is not met (206.7, 185.0 and 160.7 us at tt, ss and ff against 100 us), so at an FS above about 10 kHz the first valid code comes before the channel has settled. At 20 kHz the first valid window starts 100 to 150 us after PD falls, while the differential frequency needs 161 to 207 us to come within 0.5% of its settled value. Until the wake row is met, the first valid codes of a scan at such rates must be discarded by the host. Three planted faults, one in the level shifter, one in the steer that moves the model's SNDR, and one in conv, are each caught by signoff, and a fourth in the drawn core is caught by LVS.
+
+Other runs: each block's shortest testbench at six crossings of the specification's ranges (doc/crossings.md, `make crossings`), the recorded wake-up runs away from rest, from drifted electrodes and over mismatch samples and the WE loop over the Ms current range (`make records`, in the datasheet), the model's long records (`make model-records`, in the datasheet), the ring-locking study (doc/ring_lock.md) and the steer operating point (doc/steer_op.md, schematic, before the core was drawn).
 
 The curves below are from the same CI run, drawn by doc/plots.py from its run folders at tt.
 
@@ -37,20 +39,26 @@ The curves below are from the same CI run, drawn by doc/plots.py from its run fo
 
 ![power](doc/power_tt.png)
 
+![spectrum](doc/model_spectrum_tt.png)
+
+![CV scan](doc/cv_scan_tt.png)
+
 ![layout](doc/cco_layout.png)
 
 ## Running it
 
-On a fresh machine with the tools of the chip image (ngspice 45, Verilator, KLayout's Python module, Magic and netgen, signoff, the SKY130 PDK under $PDK_ROOT):
+On a fresh machine with the tools of the chip image (ngspice 45, Verilator, Icarus Verilog, Yosys and OpenROAD with the OpenROAD flow scripts in $FLOW_HOME, KLayout's Python module, Magic and netgen, signoff, the SKY130 PDK under $PDK_ROOT):
 
 ```
 make layout      # draws the ring pair into build/layout/cco.gds
 make chan        # the whole channel at the typical corner, printing its codes
 make test        # co-simulation library, layout, pytest, every signoff configuration and the results table
 make crossings   # every block's shortest testbench at the crossings of the ranges (outside CI)
+make records     # wake-up away from rest and over mismatch, the WE loop over Ms current (outside CI, hours)
+make model-records   # the model testbench at tt, then linearity at 1,000 points, a long spectrum and a CV scan
 ```
 
-`bash .ci/run` installs the Debian and Python packages that the tests use and then calls `make test`.
+`bash .ci/run` installs the Debian and Python packages that the tests use (and Icarus Verilog from Debian where the image has none), checks the tools of the image, and then calls `make test`.
 
 The project needs the sign-off command `signoff`, which is installed on the machine image and is not part of this repository. Its last line is the verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints.
 
@@ -59,7 +67,10 @@ The project needs the sign-off command `signoff`, which is installed on the mach
 | Folder | Contents |
 |---|---|
 | ip/ | one SPICE subcircuit a block: op1, op2, bias, steer, ring, cco, lvlshift, seq and the analog top afe |
-| rtl/ | conv.sv (counters, capture, decode, difference, VALID) and its d_cosim wrapper |
+| rtl/ | conv.sv (counters, capture, decode, difference, VALID) and its d_cosim wrapper; tb/ holds the Icarus testbench, its reference model and the reset test |
+| flow/ | the stock-flow script for conv on sky130hd, its constraints and its report script |
+| model/ | the channel model, its figures, the model testbench's driver and the long records |
+| records/ | the configuration and decks of the recorded wake-up runs |
 | layout/ | the klayout.db script that draws cco, and the renderer of its picture |
 | bench/ | ngspice testbenches, the shared cell and pin sources (cell.inc), and design benches (op1_icmr, steer_op, steer_rout, ring_lock, shift_seq, conv_check) |
 | measure/ | post-processing of the testbenches (edges, settled frequencies, INL, settling, codes, power by block), with tests in tests/ |
@@ -98,7 +109,7 @@ code_err_lsb = 0
 
 Window 6 holds the step from +1.0 to -1.0 uA.
 
-The run time of one run of each testbench in CI is in doc/results.md. The testbenches added with the drawn core took, single thread: core 39 to 45 s a corner (CI), shift_seq 8 to 11 s and steer_rout 6 s a crossing or corner, and the ring-locking study ring_lock 790 s at tt (both outside CI). The whole of `bash .ci/run` took 31 minutes (1853 s) on 8 cores, and its longest runs were wake (18 to 19 minutes a corner) and transfer (10 to 13 minutes).
+The run time of one run of each testbench in CI is in doc/results.md. The testbenches added with the drawn core took, single thread: core 39 to 45 s a corner (CI), shift_seq 8 to 11 s and steer_rout 6 s a crossing or corner, and the ring-locking study ring_lock 790 s at tt (both outside CI). The model testbench prints the CPU time of its ngspice runs (cpu_s): 237.6, 232.3 and 221.2 s at tt, ss and ff in the CI run, within the 5 CPU-minute budget, with up to two ngspice runs at a time. The logic testbench takes about 100 s and the flow script about 3 minutes of CPU on 2 cores. The whole of `bash .ci/run` took 30 minutes (1790 s) on 8 cores, and its longest runs were wake and transfer.
 
 ## Notes
 

@@ -2,20 +2,20 @@
 
 The macro is the measurement channel of an implantable dopamine monitor on SKY130. It holds a three-electrode cell at a potential from -0.7 to +0.8 V, converts the working-electrode current of up to +-1.2 uA into the frequency difference of two current-starved ring oscillators, and delivers the count difference per sample period as a signed 16-bit code with a valid flag.
 
-The characteristics over the corners are in doc/results.md, with the CI run that made them. There the ring pair (cco) is simulated as extracted from its drawn layout (Magic, capacitance only), and every other block from its schematic with junction areas and estimated wire loads. No figure comes from the model yet. The figures quoted below come from the same CI run unless another run is named.
+Every figure below names the run that made it and where it comes from. In the channel's testbenches the ring pair (cco) is simulated as extracted from its drawn layout (Magic, capacitance only), and every other block from its schematic with junction areas and estimated wire loads. Model figures come from the Python model, whose ring fits are made at each corner from the whole analog chain with the extracted core. Logic figures come from Icarus and from the stock OpenROAD flow on sky130hd.
 
 ## Pins
 
-| Pin | Domain | Direction | Function |
-|---|---|---|---|
-| CE, RE, WE | AVDD | analog | counter, reference and working electrodes, high impedance in power-down |
-| VIN | AVDD | analog in | cell potential input, RE follows it |
-| IREF | AVDD | current in | reference current, 1.0 uA sunk into the macro |
-| FS | DVDD | in | sample clock, 1 to 20 kHz |
-| PD | DVDD | in | power-down, high = down, also the logic's reset |
-| CODE[15:0] | DVDD | out | count of the P ring minus the N ring over one FS period, two's complement |
-| VALID | DVDD | out | CODE holds a valid sample |
-| AVDD, DVDD, VSS | | supply | 3.0 to 3.6 V, 1.62 to 1.98 V, ground |
+| Pin | Domain | Direction | Levels | Function |
+|---|---|---|---|---|
+| CE, RE, WE | AVDD | analog | 0 to AVDD, high impedance in power-down | counter, reference and working electrodes |
+| VIN | AVDD | analog in | AVDD / 3 - V_cell (0.2 to 1.9 V over the supply range) | cell potential input, RE follows it |
+| IREF | AVDD | current in | 1.0 uA sunk, pin near one NMOS V_GS | reference current |
+| FS | DVDD | in | CMOS, 0 / DVDD | sample clock, 1 to 20 kHz |
+| PD | DVDD | in | CMOS, 0 / DVDD | power-down, high = down, also the logic's reset |
+| CODE[15:0] | DVDD | out | CMOS, 0 / DVDD | count of the P ring minus the N ring over one FS period, two's complement |
+| VALID | DVDD | out | CMOS, 0 / DVDD | CODE holds a valid sample |
+| AVDD, DVDD, VSS | | supply | 3.0 to 3.6 V, 1.62 to 1.98 V, 0 V | potentiostat, rings and logic, ground |
 
 ## Operating conditions
 
@@ -27,20 +27,66 @@ The characteristics over the corners are in doc/results.md, with the CI run that
 | V_cell = V_WE - V_RE | -0.7 to +0.8 V |
 | I_cell (out of WE into the cell) | -1.2 to +1.2 uA |
 | V_WE | AVDD / 3 (1.0 V at 3.0 V, 1.1 V at 3.3 V) |
+| FS | 1 to 20 kHz |
 
 V_WE is made on chip from AVDD, so the cell potential is V_cell = AVDD / 3 - V_in. The DAC that drives VIN must therefore give V_in = AVDD / 3 - V_cell, with only the first term tracking AVDD. A DAC that is fully ratiometric to AVDD scales V_cell with the supply (about 9% over the AVDD range).
 
 ## Conversion
 
-The code is the count difference of the rings over one FS period, so its gain is the span divided by 2.4 uA and by FS. At tt the span is 12.36 MHz for 2.4 uA, about 5.15 kHz of f_P - f_N per nA, so one LSB is about 0.19 nA of I_cell at FS = 1 kHz and 3.9 nA at 20 kHz. The settled transfer gives 5.17 MHz at +1.0 uA, about 258 counts at FS = 20 kHz. The chan testbench reads 263, 260 and 261 for +1.0 uA in its first three valid windows, which lie inside the wake tail, where f_d settles from above (see the wake curve below). Over 8 fixed-seed mismatch samples at tt the current offset has a sigma of 65.7 nA and the potential offset a sigma of 6.1 mV. Both offsets are left untrimmed, because the background scan is subtracted.
+The code is the count difference of the rings over one FS period, so its gain is the span divided by 2.4 uA and by FS. At tt the span is 12.36 MHz for 2.4 uA, about 5.15 kHz of f_P - f_N per nA, so one LSB is about 0.19 nA of I_cell at FS = 1 kHz and 3.9 nA at 20 kHz. The settled transfer gives 5.17 MHz at +1.0 uA, about 258 counts at FS = 20 kHz. The end-point INL is 0.26%, 0.14% and 0.26% at tt, ss and ff. Over 8 fixed-seed mismatch samples at tt the INL stays within 0.90%, the current offset has a sigma of 65.7 nA and the potential offset a sigma of 6.1 mV. Both offsets are left untrimmed, because the background scan is subtracted.
+
+The code is a first difference of two integrated phases, so each ring's quantization error is carried into the next sample and the error spectrum rises with frequency (first-order shaping).
+
+## Model
+
+The model (model/) reduces the channel to its two rings and their counters. Each ring's frequency is a polynomial in the cell current, fitted at the corner of the run to a sweep of 9 currents over +-1.2 uA on the whole analog chain with the extracted core. The model integrates both ring phases, floors each at every FS edge as the 16-bit counters do, and differences the count changes as conv does. It also carries the mismatch offset of three fixed-seed samples and an estimate of the front end's noise: the output noise at each ring input from .noise, referred to a frequency noise and replaced by a seeded white sequence. ngspice has no periodic noise analysis, so the rings' own phase noise is not in it, and the noise figure is an estimate.
+
+| Figure (model) | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| SNDR, +-1.0 uA 10 Hz sine, FS = 1 kHz, 4000 samples (dB) | 52.1 | 56.1 | 51.7 | at least 40, stretch 50 |
+| peak location error on a 100 mV/s scan (mV) | 0.006 | 0.006 | 0.007 | at most 10 |
+| agreement with the transistors at +-1.0 uA (%) | 0.14 | 0.007 | 0.06 | at most 2 |
+| estimated noise, referred to I_cell, 0.25 to 500 Hz (nA rms) | 1.07 | 1.10 | 1.00 | reported |
+| mismatch offset, sigma of 3 samples (nA) | 98.0 | 102.5 | 86.7 | reported |
+
+The figures are from the CI run named under Results, and the table there has them. The SNDR is set by the rings' third-order bow (HD3 at -52.5 dBc at tt). Without the noise estimate it reads 0.4 dB higher.
+
+![spectrum](model_spectrum_tt.png)
+
+The CV scan runs from -0.7 to +0.8 V and back at 100 mV/s. A thin-layer oxidation peak of 0.226 uA at +0.1 V and its mirrored reduction peak sit on the Randles background (Cdl dV/dt plus V/Rct, -1.08 to +1.23 uA). The codes are turned back into current by a two-point calibration, and a scan without the peak is subtracted before the peak finder locates it.
+
+![CV scan](cv_scan_tt.png)
+
+Records too long for CI run on the model with `make model-records`, which first runs the model testbench at tt. On its run from commit a10baf5:
+
+| Record (model, tt) | Result |
+|---|---|
+| end-point INL of the mean code at 1,000 currents over +-1.2 uA | 0.273% (0.265% from the fits alone) |
+| 64,000-sample spectrum of the same sine | SNDR 52.1 dB, HD3 -52.5 dBc, HD2 below the noise floor |
+| whole CV scan | oxidation peak at +99.99 mV (228 nA), reduction peak at +100.01 mV |
 
 ## Wake-up and sampling
 
-When PD falls, bias, V_WE and OP1 start, and the rings are enabled. RDY rises about 14 us later at tt (10 to 20 us over the corners and crossings, doc/crossings.md). Until then OP2 is parked, Ms and EI_ref are off, WE floats, and each ring's filter resistor is bypassed.
+When PD falls, bias, V_WE and OP1 start, and the rings are enabled. RDY rises about 14 us later at tt (10 to 20 us over the corners and crossings). Until then OP2 is parked, Ms and EI_ref are off, WE floats, and each ring's filter resistor is bypassed.
 
 FS rising edges are numbered from 1 after PD falls. The window from edge k to edge k+1 is presented as CODE at edge k+2. VALID rises at edge 5 with window 3 and stays high until PD rises. At FS = 20 kHz the first valid window starts 100 to 150 us after the release.
 
-The wake-up specification is not met yet. From a cell at rest with +-1.2 uA flowing, the differential frequency settles to 0.5% in 161 to 207 us (206.7, 185.0 and 160.7 us at tt, ss and ff), against 100 us. At 20 kHz the first valid window starts 100 to 150 us after PD falls, so the first valid code at an FS above about 10 kHz comes before the channel has settled, and the host must discard the first codes of a scan until the wake row is met. The bench current charges Cdl while WE floats before RDY, and the RE loop settles through the Rf-Cf bypass with a time constant of 110 us. doc/failures.md has the analysis and the attempts.
+The wake-up specification is not met yet. From a cell at rest with +-1.2 uA flowing, the differential frequency settles to 0.5% in 161 to 207 us (206.7, 185.0 and 160.7 us at tt, ss and ff), against 100 us. The first valid code at an FS above about 10 kHz therefore comes before the channel has settled, and the host must discard the first codes of a scan until the wake row is met. The bench current charges Cdl while WE floats before RDY, and the RE loop settles through the Rf-Cf bypass with a time constant of 110 us.
+
+![wake](wake_tt.png)
+
+Starts other than rest take longer, as the design review expected. These runs (transistors with the extracted core) come from `make records` on the tree of commit 98aca50:
+
+| Start | Corner | Current | Wake-up |
+|---|---|---|---|
+| cell at rest, V_cell commanded to -0.7 V | ss | Randles cell alone, -1.08 uA | 751 us |
+| cell at rest, V_cell commanded to +0.8 V | ss | Randles cell alone, +1.23 uA | 1115 us |
+| Cdl left at +0.3 V | ss | +1.2 uA | 502 us |
+| Cdl left at -0.3 V | ss | +1.2 uA | not settled in 600 us (V_cell reaches 0 near 550 us) |
+| electrodes drifted to AVDD | tt | +1.2 uA | not settled in 400 us (Cdl driven to -0.39 V, the N ring stalls from 265 us) |
+| cell at rest, 8 mismatch samples | tt | +1.2 uA | 186, 167, 214 and 163 us, and four samples not settled in 250 us |
+
+In the four unsettled mismatch samples the N ring, which carries k(EI_ref - I_cell) of about 0.2 uA at +1.2 uA, starts late. The same records swept the WE loop at seven cell potentials from -0.7 to +0.8 V, so that Ms carries its whole current range. Its phase margin is least at +0.8 V (65.6, 65.4 and 62.9 degrees at tt, ss and ff) and at least 76 degrees elsewhere.
 
 ## Power
 
@@ -57,7 +103,15 @@ The active power of both supplies is 47.1 uW at tt (worst of -1.2, 0 and +1.2 uA
 | lvlshift (PD and RDY) | both | 0.00 |
 | total | | 47.12 |
 
-The steer is the largest block, because it sources EI_ref into WE and both ring currents from AVDD. Its share falls to 17.4 uW at 0 and 13.5 uW at +1.2 uA, where the total is 43.1 and 39.0 uW.
+The steer is the largest block, because it sources EI_ref into WE and both ring currents from AVDD. Its share falls to 17.4 uW at 0 and 13.5 uW at +1.2 uA, where the total is 43.1 and 39.0 uW. In power-down the analog blocks draw 0.30, 0.27 and 1.18 nA at tt, ss and ff.
+
+![power](power_tt.png)
+
+The counters and the rest of the logic, from the stock flow at the typical Liberty with both ring clocks at the channel's mean ring frequency of 4.12 MHz and FS at 20 kHz, draw 16.9 uW more, and the standard cells leak 3.5 nW.
+
+## Logic
+
+conv was checked by its own testbench in Icarus against a reference model that counts the ring edges of every window. The run drives both ring clocks at set and random frequencies from 1 to 25 MHz with jitter, FS at 1 and 20 kHz, counts through the 16-bit wrap and PD at random phases. It checked 389 valid windows over 92 power-down events with no failure, and the reset test found no unknown output. Through the stock flow (sky130hd, clocks of 40 ns on CKP, CKN and FS, slow and fast corners with a 5% derate) the routed block has no violation, 22.6 ns of setup slack and 0.108 ns of hold slack (740 cells).
 
 ## Layout
 
@@ -65,18 +119,48 @@ The drawn core is the ring pair with its input diodes, starving mirrors, filters
 
 ![layout](cco_layout.png)
 
+## Results
+
+<!-- results table: generated by doc/results.py from signoff's spec/values.csv -->
+Figures of the CI run of commit ba06416. In chan, cco is simulated as extracted from its layout (Magic, capacitance only) and every other block from its schematic; signoff labels such a mixed run schematic.
+
+| Configuration | Row | Limit | Unit | tt | ss | ff | Other | Source | Status |
+|---|---|---|---|---|---|---|---|---|---|
+| chan | vcell_err | at most 10 | mV | 0.554 | 0.5531 | 0.6443 |  | schematic | met |
+| chan | span | at least 5 | MHz | 12.36 | 11.92 | 10.72 |  | schematic | met |
+| chan | span_mc | at least 5 over 8 samples | MHz |  |  |  | tt sample 1 12.85, tt sample 2 12.18, tt sample 3 12.18, tt sample 4 12.29, tt sample 5 12.29, tt sample 6 12.25, tt sample 7 12.39, tt sample 8 12.18 | schematic | met |
+| chan | inl | at most 1 | % | 0.2577 | 0.142 | 0.2569 |  | schematic | met |
+| chan | inl_mc | at most 1 over 8 samples | % |  |  |  | tt sample 1 0.4267, tt sample 2 0.6767, tt sample 3 0.5467, tt sample 4 0.6176, tt sample 5 0.8376, tt sample 6 0.9021, tt sample 7 0.5125, tt sample 8 0.444 | schematic | met |
+| chan | sndr | at least 40 | dB | 52.08 | 56.05 | 51.68 |  | model | met |
+| chan | wake | at most 100 | us | 206.7 | 185 | 160.7 |  | schematic | not met, pending |
+| chan | ipd | at most 100 | nA | 0.3001 | 0.2736 | 1.175 |  | schematic | met |
+| chan | power | at most 80 | uW | 47.12 |  |  |  | schematic | met |
+| chan | function_tt | at most 2 | LSB | 0 |  |  |  | schematic | met |
+| chan | function | at most 2 | LSB | 0 | 0 | 0 |  | schematic | met |
+| chan | pm_op1 | at least 45 | deg | 89.99 | 88.94 | 90.71 |  | schematic | met |
+| chan | pm_op2 | at least 45 | deg | 65.65 | 65.43 | 62.92 |  | schematic | met |
+| chan | model_agree | at most 2 | % | 0.1396 | 0.006784 | 0.05987 |  | model | met |
+| chan | peak | at most 10 | mV | 0.005936 | 0.006173 | 0.00655 |  | model | met |
+| chan | logic_bench | at most 0 | count | 0 |  |  |  | RTL (Icarus) | met |
+| chan | logic_reset | at most 0 | count | 0 |  |  |  | RTL (Icarus) | met |
+| chan | flow_violations | at most 0 | count | 0 |  |  |  | stock flow | met |
+| chan | setup_slack | at least 0 | ns | 22.57 |  |  |  | stock flow | met |
+| chan | hold_slack | at least 0 | ns | 0.1079 |  |  |  | stock flow | met |
+| chan | inl_stretch | at most 0.3 | % | 0.2577 | 0.142 | 0.2569 |  | schematic | stretch met |
+| chan | sndr_stretch | at least 50 | dB | 52.08 | 56.05 | 51.68 |  | model | stretch met |
+| chan | ioffset | reported over 8 samples (sigma) | nA |  |  |  | tt, sigma of 8 samples 65.74 | schematic | reported |
+| chan | voffset | reported over 8 samples (sigma) | mV |  |  |  | tt, sigma of 8 samples 6.136 | schematic | reported |
+| chan | counter_power | reported | uW | 16.9 |  |  |  | stock flow | reported |
+| chan | cell_leakage | reported | nW | 3.48 |  |  |  | stock flow | reported |
+| cco | core_span | at least 5 | MHz | 12.35 | 11.93 | 10.69 |  | extracted | met |
+<!-- end of the generated results table -->
+
+The run time of every testbench run is in doc/results.md.
+
 ## Curves
 
 Ring frequencies and INL against I_cell at tt, extracted core:
 
 ![transfer](transfer_tt.png)
 
-Wake-up at tt, error of the cycle-by-cycle differential frequency, extracted core:
-
-![wake](wake_tt.png)
-
-Active power by block at tt:
-
-![power](power_tt.png)
-
-The plots are generated by doc/plots.py from the run folders of the transfer, wake and power testbenches, and the layout picture by layout/render.py.
+The plots are generated by doc/plots.py from the run folders of the transfer, wake, power and model testbenches of the CI run, and the layout picture by layout/render.py.

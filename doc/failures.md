@@ -112,7 +112,7 @@ At ff and 85 C the slow ring at +-1.2 uA runs at 0.80 MHz, slower than at tt, so
 Taking the largest sample of the background-subtracted scan as the peak gave 1.24 mV of error at tt with 0.75 nA rms of estimated noise in the record. A parabola through the samples above 80% of the top gives 0.006 mV.
 
 ## model: over the CPU budget
-The first model bench took 316 CPU-s at tt with four mismatch seeds and 9 us agreement points. Three seeds, 8.5 us agreement points and shorter sweep points bring it to 205 to 226 CPU-s a corner.
+The first model bench took 316 CPU-s at tt with four mismatch seeds and 9 us agreement points. Three seeds, 8.5 us agreement points and shorter sweep points bring it to 221 to 238 CPU-s a corner in the CI run of commit ba06416.
 
 ## records: wake away from rest and over mismatch
 The recorded wake runs miss the specification's 100 us, as the design review expected for starts away from rest: 751 us to V_cell = -0.7 V and 1115 us to +0.8 V at ss, 502 us with Cdl left at +0.3 V, and no settling within 600 us at -0.3 V. From rest over 8 mismatch samples at tt, four samples settle in 163 to 214 us and four not within 250 us, because a low N-ring current at +1.2 uA starts that ring late. These stay open with the wake row.
