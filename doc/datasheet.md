@@ -39,7 +39,7 @@ The code is a first difference of two integrated phases, so each ring's quantiza
 
 ## Model
 
-The model (model/) reduces the channel to its two rings and their counters. Each ring's frequency is a polynomial in the cell current, fitted at the corner of the run to a sweep of 9 currents over +-1.2 uA on the whole analog chain with the extracted core. The model integrates both ring phases, floors each at every FS edge as the 16-bit counters do, and differences the count changes as conv does. It also carries the mismatch offset of three fixed-seed samples and an estimate of the front end's noise: the output noise at each ring input from .noise, referred to a frequency noise and replaced by a seeded white sequence. ngspice has no periodic noise analysis, so the rings' own phase noise is not in it, and the noise figure is an estimate.
+The model (model/) reduces the channel to its two rings and their counters. Each ring's frequency is a polynomial in the cell current, fitted at the corner of the run to a sweep of 9 currents over +-1.2 uA on the whole analog chain with the extracted core. The model integrates both ring phases, floors each at every FS edge as the 16-bit counters do, and differences the count changes as conv does. It also holds the input offsets of three fixed-seed mismatch samples, which are reported, while the figures below use the nominal fits (whose own offset is inside them). The noise is an estimate of the front end's: the output noise at each ring input from .noise, referred to a frequency noise and replaced by a seeded white sequence. ngspice has no periodic noise analysis, so the rings' own phase noise is not in it, and the noise figure is an estimate.
 
 | Figure (model) | tt | ss | ff | Limit |
 |---|---|---|---|---|
