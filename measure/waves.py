@@ -12,8 +12,11 @@ class MeasureError(Exception):
     """A bench output that can't be measured."""
 
 
-def read(path):
-    """Read a wrdata file (wr_singlescale, wr_vecnames) into name -> array."""
+def read(path, finite=True):
+    """Read a wrdata file (wr_singlescale, wr_vecnames) into name -> array.
+
+    finite=False lets columns that are not finite through, for the caller to judge.
+    """
     if not os.path.isfile(path):
         raise MeasureError(f"no waveform file {path}")
     with open(path) as handle:
@@ -34,7 +37,7 @@ def read(path):
     if not rows:
         raise MeasureError(f"{path}: no data rows")
     data = np.array(rows)
-    if not np.all(np.isfinite(data)):
+    if finite and not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: values that are not finite")
     return {name.lower(): data[:, column] for column, name in enumerate(header)}
 

@@ -205,27 +205,8 @@ def device_totals(path):
 
 
 def read_noise_file(path):
-    if not os.path.isfile(path):
-        raise waves.MeasureError(f"no file {path}")
-    with open(path) as handle:
-        header = handle.readline().split()
-        rows = []
-        for number, line in enumerate(handle, start=2):
-            fields = line.split()
-            if not fields:
-                continue
-            if len(fields) != len(header):
-                raise waves.MeasureError(f"{path}:{number}: {len(fields)} columns, header has {len(header)}")
-            try:
-                rows.append([float(field) for field in fields])
-            except ValueError as error:
-                raise waves.MeasureError(f"{path}:{number}: {error}") from None
-    if len(rows) < 2:
-        raise waves.MeasureError(f"{path}: no data rows")
-    data = np.array(rows)
-    result = {}
-    for column, name in enumerate(header):
-        result.setdefault(name.lower(), data[:, column])
+    """A noise plot written by wrdata all; device columns may be nan, the total may not."""
+    result = waves.read(path, finite=False)
     if "onoise_spectrum" not in result or "frequency" not in result:
         raise waves.MeasureError(f"{path}: no onoise_spectrum")
     if not np.all(np.isfinite(result["onoise_spectrum"])):

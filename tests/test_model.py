@@ -226,6 +226,20 @@ def test_garbled_noise_output_fails():
         bench.read_noise_file(os.path.join(CASES, "model_noise_garbled.txt"))
 
 
+def test_noise_switch_with_nan_left_out_and_nan_total_fails(tmp_path):
+    header = " frequency frequency inoise_spectrum onoise_spectrum onoise_r.xafe.xrf1.rbody onoise.m.xafe.xmno\n"
+    rows = [f" {f} {f} 1e-3 5e-6 3e-6 {value}\n" for f, value in ((0.1, "4e-6"), (1.0, "nan"))]
+    path = tmp_path / "noise_ip.txt"
+    path.write_text(header + "".join(rows))
+    frequency, total, devices = bench.device_totals(str(path))
+    assert frequency == pytest.approx([0.1, 1.0])
+    assert total == pytest.approx([5e-6, 5e-6])
+    assert set(devices) == {"onoise_r.xafe.xrf1.rbody", "onoise.m.xafe.xmno"}
+    path.write_text(header + " 0.1 0.1 1e-3 nan 3e-6 4e-6\n 1.0 1.0 1e-3 5e-6 3e-6 4e-6\n")
+    with pytest.raises(waves.MeasureError, match="total noise"):
+        bench.device_totals(str(path))
+
+
 def test_missing_ac_output_fails(tmp_path):
     with pytest.raises(waves.MeasureError):
         bench.read_ac(str(tmp_path / "ac_ip.txt"), "v(xafe.ip)")
