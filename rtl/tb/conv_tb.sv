@@ -16,11 +16,26 @@ module conv_tb;
     clock_source ring_n (.enable(ring_n_on), .clk(ckn));
     clock_source sample (.enable(fs_on), .clk(fs));
 
+    logic [15:0] blanked_code;
+    logic        blanked_valid;
+
     conv dut (.ckp(ckp), .ckn(ckn), .fs(fs), .pd(pd), .code(code), .valid(valid));
 
     conv_model model (
         .ckp(ckp), .ckn(ckn), .fs(fs), .pd(pd), .code(code), .valid(valid),
-        .gray_p(dut.gray_p), .gray_n(dut.gray_n)
+        .gray_p(dut.gray_p), .gray_n(dut.gray_n), .blanking(dut.BLANKING)
+    );
+
+    // a second copy with blanking, on the same clocks
+    localparam int BLANKING = 2;
+
+    conv #(.BLANKING(BLANKING)) blanked (
+        .ckp(ckp), .ckn(ckn), .fs(fs), .pd(pd), .code(blanked_code), .valid(blanked_valid)
+    );
+
+    conv_model blanked_model (
+        .ckp(ckp), .ckn(ckn), .fs(fs), .pd(pd), .code(blanked_code), .valid(blanked_valid),
+        .gray_p(blanked.gray_p), .gray_n(blanked.gray_n), .blanking(BLANKING)
     );
 
     integer seed = 20261;
@@ -46,6 +61,9 @@ module conv_tb;
     // Rings that stop in power-down give no edge to wait for, so PD falls on
     // them at an FS phase instead.
     logic gated = 1'b0;
+
+    // extra start delay of a gated ring, ns
+    real  delay_p = 0.0, delay_n = 0.0;
 
     task automatic wait_phase(input int phase);
         if (gated && pd && phase >= AT_CKP)
@@ -109,10 +127,10 @@ module conv_tb;
             wait_phase(pick(PHASES));
             pd = 1'b0;
 
-            // gated rings start up to 2 us after PD falls
+            // gated rings start up to 2 us after PD falls, unless delayed
             if (gate_rings) begin
-                start_p = uniform(0.0, 2000.0);
-                start_n = uniform(0.0, 2000.0);
+                start_p = delay_p > 0.0 ? delay_p : uniform(0.0, 2000.0);
+                start_n = delay_n > 0.0 ? delay_n : uniform(0.0, 2000.0);
                 fork
                     begin #(start_p); ring_p_on = 1'b1; end
                     begin #(start_n); ring_n_on = 1'b1; end
@@ -135,6 +153,23 @@ module conv_tb;
         end
 
         #(2.0 * sample.period);
+    endtask
+
+    // One gated ring starts late, as the N ring does at +1.2 uA, so VALID must
+    // wait for its counter. Each pulse draws its delay from low to high.
+    task automatic run_late(input string name, input real fs_khz, input real mhz_p, input real mhz_n,
+                            input logic late_side, input real low, input real high, input int segments);
+        for (int segment = 0; segment < segments; segment++) begin
+            if (late_side)
+                delay_p = uniform(low, high);
+            else
+                delay_n = uniform(low, high);
+            run($sformatf("%s, pulse %0d, %s ring %0.1f us late", name, segment, late_side ? "P" : "N",
+                          (late_side ? delay_p : delay_n) / 1000.0),
+                fs_khz, mhz_p, mhz_n, 0.005, 1'b1, 1, 8, 12);
+        end
+        delay_p = 0.0;
+        delay_n = 0.0;
     endtask
 
     // Coincident edges: rings locked to FS with no jitter, edges on the FS
@@ -201,7 +236,15 @@ module conv_tb;
         run_locked("locked 1 ps off FS", 20.0, 20.0, 5.0, 0.001, 200.0 - 0.001, 6);
         run_locked("locked at 1 kHz", 1.0, 10.0, 2.5, 0.0, 400.0 - 0.001, 2);
 
-        model.report();
+        // late rings at 20 kHz, and within the first period at 1 kHz
+        run_late("late N", 20.0, 9.1, 1.0, 1'b0, 100000.0, 100000.0, 3);
+        run_late("late N", 20.0, 7.2, 1.5, 1'b0, 60000.0, 160000.0, 6);
+        run_late("late P", 20.0, 1.0, 9.1, 1'b1, 60000.0, 160000.0, 4);
+        run_late("late N at 1 kHz", 1.0, 9.1, 1.0, 1'b0, 100000.0, 100000.0, 1);
+
+        model.report("conv");
+        blanked_model.report($sformatf("conv with BLANKING %0d", BLANKING));
+        $display("failures = %0d", model.failures() + blanked_model.failures());
         $finish;
     end
 
