@@ -27,10 +27,12 @@ VA_OP2 AVDD avdd_op2 0
 VA_BIAS AVDD avdd_bias 0
 VA_STEER AVDD avdd_steer 0
 VA_SHIFT_PD AVDD avdd_shift_pd 0
+VA_SHIFT_WEN AVDD avdd_shift_wen 0
 VA_SHIFT_RDY AVDD avdd_shift_rdy 0
 VD_CCO DVDD dvdd_cco 0
 VD_SEQ DVDD dvdd_seq 0
 VD_SHIFT_PD DVDD dvdd_shift_pd 0
+VD_SHIFT_WEN DVDD dvdd_shift_wen 0
 VD_SHIFT_RDY DVDD dvdd_shift_rdy 0
 
 * afe wiring
@@ -39,15 +41,21 @@ Xop1 VIN FB CE IB1 PD3 PD3B avdd_op1 0 op1
 Xop2 WE VWE G IB2 EN3 EN3B avdd_op2 0 op2
 Xsteer WE G IP IN IB3 VCAS EN3 EN3B avdd_steer 0 steer
 Xcco IP IN EN RDY CKP CKN dvdd_cco 0 cco
-Xseq PD EN RDY dvdd_seq 0 seq
+Xseq PD EN WEN RDY dvdd_seq 0 seq
 Xshift_pd PD PD3 PD3B dvdd_shift_pd avdd_shift_pd 0 lvlshift
-Xshift_rdy RDY EN3 EN3B dvdd_shift_rdy avdd_shift_rdy 0 lvlshift
+Xshift_wen WEN EN3 EN3B dvdd_shift_wen avdd_shift_wen 0 lvlshift
+Xshift_rdy RDY RDY3 RDY3B dvdd_shift_rdy avdd_shift_rdy 0 lvlshift
 XRf1 RE rf1 0 sky130_fd_pr__res_high_po w=0.35 l=1100
 XRf2 rf1 rf2 0 sky130_fd_pr__res_high_po w=0.35 l=1100
 XRf3 rf2 rf3 0 sky130_fd_pr__res_high_po w=0.35 l=1100
 XRf4 rf3 rf4 0 sky130_fd_pr__res_high_po w=0.35 l=1100
 XRf5 rf4 FB 0 sky130_fd_pr__res_high_po w=0.35 l=1100
 XCf CE FB sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+XRsw CE sw 0 sky130_fd_pr__res_high_po w=0.35 l=100
+XMswn sw RDY3B FB 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMswp sw RDY3 FB AVDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMbst bst IB1 AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=30 l=4 ad=8.7 as=8.7 pd=60.58 ps=60.58
+XMbsw CE EN3 bst AVDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Cw_ce CE 0 200f
 Cw_re RE 0 200f
 Cw_we WE 0 200f
@@ -67,7 +75,8 @@ CCKN CKN 0 42.2f
 * Cf holds 1.1 V and op1 sits at its source limit for the whole run.
 VHOLD rdy_hold 0 {vdd}
 RHOLD rdy_hold RDY 10k
-.nodeset v(xseq.timer)={vdd} v(RDY)={vdd} v(EN)={vdd} v(EN3)={avdd} v(EN3B)=0
+RHOLDW rdy_hold WEN 10k
+.nodeset v(xseq.tw)={vdd} v(xseq.tr)={vdd} v(WEN)={vdd} v(RDY)={vdd} v(EN)={vdd} v(EN3)={avdd} v(EN3B)=0 v(RDY3)={avdd} v(RDY3B)=0
 + v(PD3)=0 v(PD3B)={avdd} v(CE)={rwe*avdd} v(RE)={rwe*avdd} v(WE)={rwe*avdd}
 + v(we_cell)={rwe*avdd} v(VWE)={rwe*avdd} v(FB)={rwe*avdd}
 
@@ -75,14 +84,14 @@ RHOLD rdy_hold RDY 10k
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save i(VAVDD) i(VDVDD) i(vam) i(vhold) i(va_op1) i(va_op2) i(va_bias) i(va_steer) i(va_shift_pd) i(va_shift_rdy)
-+ i(vd_cco) i(vd_seq) i(vd_shift_pd) i(vd_shift_rdy)
+save i(VAVDD) i(VDVDD) i(vam) i(vhold) i(va_op1) i(va_op2) i(va_bias) i(va_steer) i(va_shift_pd) i(va_shift_wen) i(va_shift_rdy)
++ i(vd_cco) i(vd_seq) i(vd_shift_pd) i(vd_shift_wen) i(vd_shift_rdy)
 foreach current -1.2u 0 1.2u
   alterparam icell = $current
   reset
   tran 20n 50u
   wrdata power_{$current}.txt i(VAVDD) i(VDVDD) i(vam) i(vhold) i(va_op1) i(va_op2) i(va_bias) i(va_steer)
-  + i(va_shift_pd) i(va_shift_rdy) i(vd_cco) i(vd_seq) i(vd_shift_pd) i(vd_shift_rdy)
+  + i(va_shift_pd) i(va_shift_wen) i(va_shift_rdy) i(vd_cco) i(vd_seq) i(vd_shift_pd) i(vd_shift_wen) i(vd_shift_rdy)
 end
 .endc
 .end

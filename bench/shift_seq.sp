@@ -2,7 +2,7 @@ shift_seq: level shifters and wake timer through one wake and one power-down
 * SPDX-License-Identifier: Apache-2.0
 .include ip/afe.spice
 .param rwe = {1/3}
-.param tfall = 2u trise = 30u
+.param tfall = 2u trise = 96u
 
 * supplies
 VAVDD AVDD 0 {avdd}
@@ -24,6 +24,17 @@ Xafe CE RE WE VIN IREF PD CKP CKN AVDD DVDD 0 afe
 CCKP CKP 0 42.2f
 CCKN CKN 0 42.2f
 
+* R_sw and Cf of the Cf switch, copied
+* Loose copies of XRsw and XCf give R_sw Cf at the run's corner, so they must
+* keep the geometry of afe's devices. The resistor sits at V_WE with 100 mV
+* across it, as XRsw does at rest, and the capacitor takes a 0.05 V/us ramp.
+VRSW rsw_top 0 {rwe*avdd + 0.05}
+VRSWB rsw_bottom 0 {rwe*avdd - 0.05}
+XRswcopy rsw_top rsw_bottom 0 sky130_fd_pr__res_high_po w=0.35 l=100
+VCF cf_top 0 PWL(0 0 100u 5)
+VCFB cf_bottom 0 0
+XCfcopy cf_top cf_bottom sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+
 * cell at rest
 .ic v(CE)=0 v(RE)=0 v(WE_CELL)=0 v(WE)=0
 
@@ -31,9 +42,11 @@ CCKN CKN 0 42.2f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save PD xafe.rdy xafe.pd3 xafe.pd3b xafe.en3 xafe.en3b
+set numdgt=9
+save PD xafe.en xafe.wen xafe.rdy xafe.pd3 xafe.pd3b xafe.en3 xafe.en3b xafe.rdy3 xafe.rdy3b xafe.vwe vrsw#branch vcfb#branch
 * The first microsecond settles the start from uic and is not recorded.
-tran 10n 32u 1u uic
-wrdata shift_seq.txt v(PD) v(xafe.rdy) v(xafe.pd3) v(xafe.pd3b) v(xafe.en3) v(xafe.en3b)
+tran 10n 98u 1u uic
+wrdata shift_seq.txt v(PD) v(xafe.en) v(xafe.wen) v(xafe.rdy) v(xafe.pd3) v(xafe.pd3b) v(xafe.en3) v(xafe.en3b)
++ v(xafe.rdy3) v(xafe.rdy3b) v(xafe.vwe) i(vrsw) i(vcfb)
 .endc
 .end

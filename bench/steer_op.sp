@@ -28,7 +28,9 @@ CCKN CKN 0 42f
 * drives it high anyway and the hold carries no current.
 VHOLD rdy_hold 0 {vdd}
 RHOLD rdy_hold xafe.rdy 10k
-.nodeset v(xafe.xseq.timer)={vdd} v(xafe.rdy)={vdd} v(xafe.en)={vdd} v(xafe.en3)={avdd} v(xafe.en3b)=0
+RHOLDW rdy_hold xafe.wen 10k
+.nodeset v(xafe.xseq.tw)={vdd} v(xafe.xseq.tr)={vdd} v(xafe.wen)={vdd} v(xafe.rdy)={vdd} v(xafe.en)={vdd} v(xafe.en3)={avdd} v(xafe.en3b)=0
++ v(xafe.rdy3)={avdd} v(xafe.rdy3b)=0
 + v(xafe.pd3)=0 v(xafe.pd3b)={avdd} v(CE)={rwe*avdd} v(RE)={rwe*avdd} v(WE)={rwe*avdd}
 + v(WE_CELL)={rwe*avdd} v(xafe.vwe)={rwe*avdd}
 

@@ -27,15 +27,21 @@ Xsteer WE G IP IN IB3 VCAS EN3 EN3B AVDD 0 steer
 Vacp IP IP_RING DC 0 AC 0
 Vacn IN IN_RING DC 0 AC 0
 Xcco IP_RING IN_RING EN RDY CKP CKN DVDD 0 cco
-Xseq PD EN RDY DVDD 0 seq
+Xseq PD EN WEN RDY DVDD 0 seq
 Xshift_pd PD PD3 PD3B DVDD AVDD 0 lvlshift
-Xshift_rdy RDY EN3 EN3B DVDD AVDD 0 lvlshift
+Xshift_wen WEN EN3 EN3B DVDD AVDD 0 lvlshift
+Xshift_rdy RDY RDY3 RDY3B DVDD AVDD 0 lvlshift
 XRf1 RE rf1 0 sky130_fd_pr__res_high_po w=0.35 l=1100
 XRf2 rf1 rf2 0 sky130_fd_pr__res_high_po w=0.35 l=1100
 XRf3 rf2 rf3 0 sky130_fd_pr__res_high_po w=0.35 l=1100
 XRf4 rf3 rf4 0 sky130_fd_pr__res_high_po w=0.35 l=1100
 XRf5 rf4 FB 0 sky130_fd_pr__res_high_po w=0.35 l=1100
 XCf CE FB sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+XRsw CE sw 0 sky130_fd_pr__res_high_po w=0.35 l=100
+XMswn sw RDY3B FB 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMswp sw RDY3 FB AVDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMbst bst IB1 AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=30 l=4 ad=8.7 as=8.7 pd=60.58 ps=60.58
+XMbsw CE EN3 bst AVDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Cw_ce CE 0 200f
 Cw_re RE 0 200f
 Cw_we WE 0 200f
@@ -51,7 +57,8 @@ Cckn CKN 0 {18*1.788f + 10f}
 * awake operating point (see transfer)
 Vhold hold 0 {vdd}
 Rhold hold RDY 10k
-.nodeset v(xseq.timer)={vdd} v(RDY)={vdd} v(EN)={vdd} v(EN3)={avdd} v(EN3B)=0
+Rholdw hold WEN 10k
+.nodeset v(xseq.tw)={vdd} v(xseq.tr)={vdd} v(WEN)={vdd} v(RDY)={vdd} v(EN)={vdd} v(EN3)={avdd} v(EN3B)=0 v(RDY3)={avdd} v(RDY3B)=0
 + v(PD3)=0 v(PD3B)={avdd} v(CE)={ratio*avdd} v(RE)={ratio*avdd} v(WE)={ratio*avdd}
 + v(we_cell)={ratio*avdd} v(VWE)={ratio*avdd}
 

@@ -34,7 +34,9 @@ Cckn ckn 0 {cclk}
 * drives it high anyway and the hold carries no current.
 VHOLD rdy_hold 0 {vdd}
 RHOLD rdy_hold xafe.rdy 10k
-.nodeset v(xafe.xseq.timer)={vdd} v(xafe.rdy)={vdd} v(xafe.en)={vdd} v(xafe.en3)={avdd} v(xafe.en3b)=0
+RHOLDW rdy_hold xafe.wen 10k
+.nodeset v(xafe.xseq.tw)={vdd} v(xafe.xseq.tr)={vdd} v(xafe.wen)={vdd} v(xafe.rdy)={vdd} v(xafe.en)={vdd} v(xafe.en3)={avdd} v(xafe.en3b)=0
++ v(xafe.rdy3)={avdd} v(xafe.rdy3b)=0
 + v(xafe.pd3)=0 v(xafe.pd3b)={avdd} v(ce)={rwe*avdd} v(re)={rwe*avdd} v(we)={rwe*avdd}
 + v(we_cell)={rwe*avdd} v(xafe.vwe)={rwe*avdd}
 * Default reltol leaves about 1% of numerical period jitter and biases the mean
@@ -44,7 +46,7 @@ RHOLD rdy_hold xafe.rdy 10k
 * 20 ns cap and 0.2 nA with 1 ns (Ring locking at small cell currents).
 .option reltol=1e-4
 
-.save v(ckp) v(ckn) i(vam)
+.save v(ckp) v(ckn) i(vam) v(we) v(xafe.vwe) v(re) v(vin) v(xafe.g) i(vhold)
 .control
 set num_threads=1
 set wr_singlescale
@@ -62,7 +64,11 @@ foreach current -1.2u -0.9u -0.6u -0.3u 0 0.3u 0.6u 0.9u 1.2u
     tran 0.5n 12u 0.5u
   end
   let icell = i(vam)
-  wrdata point{$&point}.txt v(ckp) v(ckn) icell
+  let we_err = v(we) - v(xafe.vwe)
+  let re_err = v(re) - v(vin)
+  let gate = v(xafe.g)
+  let hold = i(vhold)
+  wrdata point{$&point}.txt v(ckp) v(ckn) icell we_err re_err gate hold
   let point = point + 1
 end
 .endc

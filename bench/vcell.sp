@@ -33,7 +33,9 @@ Cckn CKN 0 42f
 * also checked for both loops closed and solved again if it is not.
 Vhold hold 0 {vdd}
 Rhold hold xafe.rdy 10k
-.nodeset v(xafe.rdy)={vdd} v(xafe.en3)={avdd} v(xafe.en3b)=0 v(xafe.g)=0.85 v(WE)={ratio*avdd}
+Rholdw hold xafe.wen 10k
+.nodeset v(xafe.wen)={vdd} v(xafe.rdy)={vdd} v(xafe.en3)={avdd} v(xafe.en3b)=0
++ v(xafe.rdy3)={avdd} v(xafe.rdy3b)=0 v(xafe.g)=0.85 v(WE)={ratio*avdd}
 .option itl1=1000 gminsteps=0 rshunt=1e13
 
 .control

@@ -1,4 +1,4 @@
-* wake-up from power-down with the cell at rest, both polarities
+* wake: release from power-down with the cell at rest, one polarity a run
 * SPDX-License-Identifier: Apache-2.0
 .include ip/afe.spice
 .param rwe = {1/3}
@@ -17,8 +17,13 @@ VPD pd_drive 0 pwl(0 {vdd} 5u {vdd} 5.002u 0)
 * cell potential input at V_WE
 VVIN vin_drive 0 {rwe*avdd}
 
-* cell current through 10 Mohm
-VINJ inj_drive 0 {rwe*avdd - icell*rinj}
+* cell current
+* An open electrode carries no faradaic current in power-down, so the cell
+* current starts as PD falls, with a 10 ns edge. It is drawn from the WE side
+* of the cell by a current source, and the injection resistor of the cell model
+* is bootstrapped so that it carries nothing.
+EINJ inj_drive 0 WE_CELL 0 1
+IWAKE WE_CELL 0 pwl(0 0 5u 0 5.01u {icell})
 
 Xafe CE RE WE VIN IREF PD CKP CKN AVDD DVDD 0 afe
 CCKP CKP 0 42f
@@ -32,16 +37,11 @@ CCKN CKN 0 42f
 .option reltol=1e-4
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save CKP CKN RE WE_CELL
-alterparam icell = 1.2u
-reset
-tran 20n 250u uic
-wrdata wake_pos.txt v(CKP) v(CKN) v(WE_CELL,RE)
-alterparam icell = -1.2u
-reset
-tran 20n 250u uic
-wrdata wake_neg.txt v(CKP) v(CKN) v(WE_CELL,RE)
+save CKP CKN RE CE WE_CELL xafe.fb xafe.vwe xafe.wen xafe.rdy vam#branch
+tran 20n 360u uic
+wrdata wake.txt v(CKP) v(CKN) v(WE_CELL,RE) v(CE) v(RE) v(xafe.fb) v(xafe.vwe) v(xafe.wen) v(xafe.rdy) i(vam)
 .endc
 .end

@@ -227,3 +227,61 @@ built, and were read from their runs.
      - The reference model allows one count of error for such a coincident edge at each bound of a window, and counts edges 1 ps apart exactly.
      - logic, CI, and the planted fault tests/faults/conv_valid_early.patch.
 
+
+Review of the built channel and of the wake sequence
+----------------------------------------------------
+
+The channel as built (every row met but wake) was read against its netlists
+and waveforms, and the revised wake sequence was worked by hand. The findings
+below were then built and run. Figures named here come from the runs that the
+last column names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - W1
+     - OP1's start-up left about 3 mV on Cf, which returned through Rf Cf = 110 us.
+     - blocks wake
+     - A resistor of res_high_po with a g5v0d10v5 transmission gate is across Rf from release until RDY. It is 900 kohm rather than the 200 kohm first planned, because with WE held it resonates with Cdl (finding W4), so Cf follows CE - RE with (R_sw parallel Rf) Cf of about 15 us.
+     - wake prints the voltage on Cf and the Rs current at RDY against their final values, CI.
+   * - W2
+     - The wake testbench drove the cell current from time zero into floating electrodes, took its reference while it still drifted, and judged single periods.
+     - makes the wake figure untrue
+     - The cell current starts as PD falls, with a 10 ns edge. Each polarity is its own ngspice run of 360 us, at least three times the figure. The reference is the mean f_d over the last 40 us, refused when its halves differ by more than 0.05%, and f_d is averaged over two periods of the slow ring, placed at the end of its window.
+     - wake, CI. tests/test_wake.py has a drifting reference that gives no value and a run shorter than three times its figure.
+   * - W3
+     - The EI_ref cascodes turned on while G slewed up from VSS, so WE took about 1 uA for a microsecond.
+     - blocks wake
+     - While parked, op2's output device is a diode on its own source current, so G, the first stage and Cc start at the zero-current operating point, and steer switches the Ms cascodes with the PMOS ones, so EI_ref and Ms start together at WEN. G is still about 0.1 V short of its operating point at -1.2 uA, which the WE loop takes up in some 30 us.
+     - wake prints the WE current in the first 2 us after WEN, CI.
+   * - W4
+     - OP1 with its input tied straight to RE and WE held has about 10 degrees of margin.
+     - blocks wake and pm_op1
+     - The switch is a resistor. With WE held, op1 makes RE look like an inductance Rs R_sw Cf, damped only by Rs with zeta = 0.5 sqrt(R_sw Cf / Rs Cdl). At 200 kohm the loops testbench found 10 to 31 degrees and at 700 kohm 39.9 degrees at ff, so R_sw is 900 kohm (zeta near 0.67).
+     - loops in the three states (switch closed with WE floating, switch closed with WE held, switch open), both window ends, CI.
+   * - W5
+     - With the divider's 1.2 pF filter, V_WE was still 97 mV short 4 us after release at ss.
+     - blocks wake
+     - No filter capacitor on V_WE. While WE floats, op2's input pair still couples RE's rise into V_WE, so WEN waits for the slowest of those settlings.
+     - wake prints V_WE's error at WEN, CI. shift_seq prints t_we and t_rdy - t_we.
+   * - W6
+     - The float charge returned after RDY, which left Cf 4 mV off.
+     - blocks wake
+     - RDY's delay starts at WEN from a second RC of the same leg, capacitor and trip stage. The handover of the cell current from Rs to WE at WEN leaves an error of Rs I_cell on Cf, which must decay below about 0.2 mV before RDY, so t_rdy is about 66 us at tt rather than the 18 us first planned. That handover sets a floor near 70 us on the wake, so the 40 us target is not met (doc/failures.md).
+     - wake prints the Rs current at RDY, CI.
+   * - W7
+     - VALID rose on the third FS window whatever the rings did.
+     - blocks function
+     - conv raises VALID on the first window that starts after both counters have left reset, synchronized into the FS domain, and after a blanking parameter (default 0).
+     - logic with late rings, CI. The planted faults tests/faults/conv_valid_early.patch and tests/faults/conv_release_ungated.patch, CI. chan's first-window check follows the same rule, CI.
+   * - W10
+     - At the ss_cold_high crossing vcell reads 0.18 uA where +1.2 uA is forced.
+     - may hide a start-up fault
+     - Not run: the transient from the nodeset state stays open (signoff/pending).
+     - none yet.

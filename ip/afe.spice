@@ -19,9 +19,10 @@ Xsteer WE G IP IN IB3 VCAS EN3 EN3B AVDD VSS steer
 
 * converter front end and wake
 Xcco IP IN EN RDY CKP CKN DVDD VSS cco
-Xseq PD EN RDY DVDD VSS seq
+Xseq PD EN WEN RDY DVDD VSS seq
 Xshift_pd PD PD3 PD3B DVDD AVDD VSS lvlshift
-Xshift_rdy RDY EN3 EN3B DVDD AVDD VSS lvlshift
+Xshift_wen WEN EN3 EN3B DVDD AVDD VSS lvlshift
+Xshift_rdy RDY RDY3 RDY3B DVDD AVDD VSS lvlshift
 
 * RE bypass
 * The Rf-Cf corner sits near 1.4 kHz, below the cell pole of Cdl with Rs and the
@@ -32,6 +33,25 @@ XRf3 rf2 rf3 VSS sky130_fd_pr__res_high_po w=0.35 l=1100 $ leg
 XRf4 rf3 rf4 VSS sky130_fd_pr__res_high_po w=0.35 l=1100 $ leg
 XRf5 rf4 FB VSS sky130_fd_pr__res_high_po w=0.35 l=1100 $ leg
 XCf CE FB sky130_fd_pr__cap_mim_m3_1 w=100 l=100 $ 20 pF
+
+* Cf switch, closed until RDY
+* Before WEN the cell current flows from CE through Rs, so a bypass that let Cf
+* follow CE - RE would store Rs I_cell (12 mV at 1.2 uA) and hand it back
+* through R_sw Cf once WE takes the current, and with WE held a resistor from RE
+* to op1's input resonates with Cdl. Instead Cf is shorted through about
+* 100 kohm: op1 follows V_in at CE, Cf holds its settled value of zero, and the
+* float charge returns through Rs Cdl alone. Opening the switch then changes
+* nothing, because Cf already holds that value.
+XRsw CE sw VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ about 100 kohm, clears Cf in about 2 us, a resistor so the switch edges stay gentle
+XMswn sw RDY3B FB VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ on-resistance a few kohm, small against XRsw
+XMswp sw RDY3 FB AVDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ passes the upper CE range
+
+* op1 source boost, on until WEN
+* A second copy of op1's output source lets CE lift RE, WE and the wiring out of
+* the float at +1.2 uA before WEN, when op1's own source leaves only 0.7 uA at tt.
+* It turns off at WEN, while the Cf switch still holds Cf at zero.
+XMbst bst IB1 AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=30 l=4 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ same as op1's XMsource, doubles the source current
+XMbsw CE EN3 bst AVDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch, off from WEN
 
 * wire loads
 Cw_ce CE VSS 200f

@@ -36,6 +36,8 @@ XRx2 rx2 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1050 $ second leg of Rx
 XCcas VCAS VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF against coupling from the Ms drains
 
 * V_WE divider, 1/3 of AVDD from six equal legs
+* No filter capacitor: V_WE must settle within 0.5 mV before WEN, and the
+* divider noise reaches the cell only through the cell pole.
 XMtop top PD3 AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ on-resistance near 1 kohm, 0.05% of the upper leg
 XRd1 top d1 VSS sky130_fd_pr__res_high_po w=0.35 l=770 $ 770 kohm leg
 XRd2 d1 d2 VSS sky130_fd_pr__res_high_po w=0.35 l=770 $ leg
@@ -43,6 +45,5 @@ XRd3 d2 d3 VSS sky130_fd_pr__res_high_po w=0.35 l=770 $ leg
 XRd4 d3 VWE VSS sky130_fd_pr__res_high_po w=0.35 l=770 $ leg
 XRd5 VWE d5 VSS sky130_fd_pr__res_high_po w=0.35 l=770 $ leg
 XRd6 d5 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=770 $ leg
-XCwe VWE VSS sky130_fd_pr__cap_mim_m3_1 w=24 l=24 $ 1.2 pF, tau 1.4 us at tt and 1.7 us at ss with the 1 Mohm source
 
 .ends bias

@@ -1,34 +1,80 @@
-* wake timer: RDY about 14 us after PD falls, cleared at once by PD
+* wake timer: WEN some us after PD falls, RDY a second delay after WEN, both cleared at once by PD
 * SPDX-License-Identifier: Apache-2.0
-.subckt seq PD EN RDY DVDD VSS
-*.PININFO PD:I EN:O RDY:O DVDD:B VSS:B
+.subckt seq PD EN WEN RDY DVDD VSS
+*.PININFO PD:I EN:O WEN:O RDY:O DVDD:B VSS:B
 
-* ring enable and the timer's supply
+* ring enable and the supply of the WEN timer
 XMPE EN PD DVDD DVDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ L=0.5 cuts off-state leakage at ff, 85 C tenfold against minimum L
 XMNE EN PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same reason
 
-* RC timer from EN
-XRT1 EN T1 VSS sky130_fd_pr__res_high_po w=0.35 l=800 $ seven 800 um legs, RC near 29 us with the capacitor
-XRT2 T1 T2 VSS sky130_fd_pr__res_high_po w=0.35 l=800 $ same leg
-XRT3 T2 T3 VSS sky130_fd_pr__res_high_po w=0.35 l=800 $ same leg
-XRT4 T3 T4 VSS sky130_fd_pr__res_high_po w=0.35 l=800 $ same leg
-XRT5 T4 T5 VSS sky130_fd_pr__res_high_po w=0.35 l=800 $ same leg
-XRT6 T5 T6 VSS sky130_fd_pr__res_high_po w=0.35 l=800 $ same leg
-XRT7 T6 TIMER VSS sky130_fd_pr__res_high_po w=0.35 l=800 $ same leg
-* The timer capacitor is low-threshold PMOS gate oxide, gate on TIMER and
-* channel on DVDD, which stays in strong inversion over the whole ramp. An
-* NMOS gate on TIMER passed its threshold during the ramp, and a MIM adds its
-* own corner to the resistor's, so either one let t_seq reach 22 us with high
-* passives at ff, 85 C.
-XMCT1 DVDD TIMER DVDD DVDD sky130_fd_pr__pfet_01v8_lvt w=20 l=16.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ C follows the oxide only
-XMCT2 DVDD TIMER DVDD DVDD sky130_fd_pr__pfet_01v8_lvt w=20 l=16.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ second half of the timer capacitor
-XMCLR TIMER PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ empties the capacitor within 100 ns of PD
+* WEN timer from EN
+* WEN must wait until V_WE is within 0.5 mV of its final value. While WE floats,
+* op1's start moves RE and WE by about 1 V, which op2's input pair couples into
+* V_WE, so V_WE settles 2.9 to 4.9 us after PD over the corners and crossings,
+* well past eight of its own time constants (about 0.4 us each at tt). Six unit
+* legs on two capacitor units put WEN 3.7 to 5.8 us after PD.
+XRW1 EN TW1 VSS sky130_fd_pr__res_high_po w=0.35 l=300 $ unit leg of both timers, about 300 kohm, short enough to size in steps of 6%
+XRW2 TW1 TW2 VSS sky130_fd_pr__res_high_po w=0.35 l=300 $ unit leg
+XRW3 TW2 TW3 VSS sky130_fd_pr__res_high_po w=0.35 l=300 $ unit leg
+XRW4 TW3 TW4 VSS sky130_fd_pr__res_high_po w=0.35 l=300 $ unit leg
+XRW5 TW4 TW5 VSS sky130_fd_pr__res_high_po w=0.35 l=300 $ unit leg
+XRW6 TW5 TW VSS sky130_fd_pr__res_high_po w=0.35 l=300 $ unit leg
+* The capacitor units are low-threshold PMOS gate oxide, gate on the timer node
+* and channel on DVDD, in strong inversion up to the trip point. Over the corners
+* and crossings they follow the V_WE settling more closely than MIM units would
+* (the ratio of settling time to leg delay spreads by 1.5 against 1.9).
+XMCW1 DVDD TW DVDD DVDD sky130_fd_pr__pfet_01v8_lvt w=20 l=16.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ unit capacitor, about 2.8 pF
+XMCW2 DVDD TW DVDD DVDD sky130_fd_pr__pfet_01v8_lvt w=20 l=16.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ unit capacitor
+XMCLW TW PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ empties the capacitor within 100 ns of PD
 
-* threshold and output
+* WEN trip stage
 * The inverter trips near 0.6 V, a third of DVDD, because the PMOS threshold is
-* much higher than the NMOS one; the RC is sized for that trip point.
-XMP1 SLOWB TIMER DVDD DVDD sky130_fd_pr__pfet_01v8 w=1.26 l=4 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ long L holds the crowbar current of the slow ramp to a few uA
-XMN1 SLOWB TIMER VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same length as XMP1
-XMP2 RDY SLOWB DVDD DVDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the RDY shifter and both ring bypasses, L for leakage
-XMN2 RDY SLOWB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same reason
+* much higher than the NMOS one. Both timers use the same stage, so the trip
+* point cancels in t_rdy / t_we.
+XMPW1 WB TW DVDD DVDD sky130_fd_pr__pfet_01v8 w=1.26 l=4 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ long L holds the crowbar current of the slow ramp to a few uA
+XMNW1 WB TW VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same length as XMPW1
+XMPW2 WEN WB DVDD DVDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the WEN shifter and the RDY timer, L for leakage
+XMNW2 WEN WB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same reason
+
+* RDY timer from WEN
+* RDY opens op1's Cf switch and the ring filter bypasses. It must come after
+* the float charge has returned through WE, which takes up to about 60 us at
+* +1.2 uA, and it also keeps t_rdy above 4 t_we + 2 R_sw Cf. Twenty-one unit
+* legs on eight capacitor units make the gap 13 to 14 t_we.
+XRR1 WEN TR1 VSS sky130_fd_pr__res_high_po w=0.35 l=300 $ unit leg
+XRR2 TR1 TR2 VSS sky130_fd_pr__res_high_po w=0.35 l=300 $ unit leg
+XRR3 TR2 TR3 VSS sky130_fd_pr__res_high_po w=0.35 l=300 $ unit leg
+XRR4 TR3 TR4 VSS sky130_fd_pr__res_high_po w=0.35 l=300 $ unit leg
+XRR5 TR4 TR5 VSS sky130_fd_pr__res_high_po w=0.35 l=300 $ unit leg
+XRR6 TR5 TR6 VSS sky130_fd_pr__res_high_po w=0.35 l=300 $ unit leg
+XRR7 TR6 TR7 VSS sky130_fd_pr__res_high_po w=0.35 l=300 $ unit leg
+XRR8 TR7 TR8 VSS sky130_fd_pr__res_high_po w=0.35 l=300 $ unit leg
+XRR9 TR8 TR9 VSS sky130_fd_pr__res_high_po w=0.35 l=300 $ unit leg
+XRR10 TR9 TR10 VSS sky130_fd_pr__res_high_po w=0.35 l=300 $ unit leg
+XRR11 TR10 TR11 VSS sky130_fd_pr__res_high_po w=0.35 l=300 $ unit leg
+XRR12 TR11 TR12 VSS sky130_fd_pr__res_high_po w=0.35 l=300 $ unit leg
+XRR13 TR12 TR13 VSS sky130_fd_pr__res_high_po w=0.35 l=300 $ unit leg
+XRR14 TR13 TR14 VSS sky130_fd_pr__res_high_po w=0.35 l=300 $ unit leg
+XRR15 TR14 TR15 VSS sky130_fd_pr__res_high_po w=0.35 l=300 $ unit leg
+XRR16 TR15 TR16 VSS sky130_fd_pr__res_high_po w=0.35 l=300 $ unit leg
+XRR17 TR16 TR17 VSS sky130_fd_pr__res_high_po w=0.35 l=300 $ unit leg
+XRR18 TR17 TR18 VSS sky130_fd_pr__res_high_po w=0.35 l=300 $ unit leg
+XRR19 TR18 TR19 VSS sky130_fd_pr__res_high_po w=0.35 l=300 $ unit leg
+XRR20 TR19 TR20 VSS sky130_fd_pr__res_high_po w=0.35 l=300 $ unit leg
+XRR21 TR20 TR VSS sky130_fd_pr__res_high_po w=0.35 l=300 $ unit leg
+XMCR1 DVDD TR DVDD DVDD sky130_fd_pr__pfet_01v8_lvt w=20 l=16.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ unit capacitor
+XMCR2 DVDD TR DVDD DVDD sky130_fd_pr__pfet_01v8_lvt w=20 l=16.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ unit capacitor
+XMCR3 DVDD TR DVDD DVDD sky130_fd_pr__pfet_01v8_lvt w=20 l=16.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ unit capacitor
+XMCR4 DVDD TR DVDD DVDD sky130_fd_pr__pfet_01v8_lvt w=20 l=16.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ unit capacitor
+XMCR5 DVDD TR DVDD DVDD sky130_fd_pr__pfet_01v8_lvt w=20 l=16.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ unit capacitor
+XMCR6 DVDD TR DVDD DVDD sky130_fd_pr__pfet_01v8_lvt w=20 l=16.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ unit capacitor
+XMCR7 DVDD TR DVDD DVDD sky130_fd_pr__pfet_01v8_lvt w=20 l=16.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ unit capacitor
+XMCR8 DVDD TR DVDD DVDD sky130_fd_pr__pfet_01v8_lvt w=20 l=16.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ unit capacitor
+XMCLR TR PD VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four times XMCLW for four times the capacitor
+
+* RDY trip stage, as WEN's
+XMPR1 RB TR DVDD DVDD sky130_fd_pr__pfet_01v8 w=1.26 l=4 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ same as XMPW1
+XMNR1 RB TR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as XMNW1
+XMPR2 RDY RB DVDD DVDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the RDY shifter and both ring bypasses, L for leakage
+XMNR2 RDY RB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same reason
 .ends seq

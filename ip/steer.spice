@@ -12,6 +12,11 @@ XRb VPB IB VSS sky130_fd_pr__res_high_po w=0.35 l=1100 $ about 1.1 Mohm, 0.43 V 
 XNsw IB EN3 VPCS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ passes VPC, carries no DC current
 XPsw IB EN3B VPCS AVDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ passes VPC, carries no DC current
 XPoff VPCS EN3 AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cuts every switched cascode
+* The Ms cascodes switch with the PMOS ones, so EI_ref and Ms start together at
+* WEN with G already preset by op2.
+XNcsw VCAS EN3 VCASS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ passes VCAS, carries no DC current
+XPcsw VCAS EN3B VCASS AVDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ passes VCAS, carries no DC current
+XNcoff VCASS EN3B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cuts every Ms cascode
 
 * EI_ref into WE, four units
 XPr1 SR VPB AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ PMOS mirror unit
@@ -26,12 +31,12 @@ XPrc4 WE VPCS SR AVDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.
 * Ms and its cascodes, two units
 XMs1 DM G VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ Ms unit
 XMs2 DM G VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ Ms unit
-XMc1 WE VCAS DM VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ Ms cascode unit
-XMc2 WE VCAS DM VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ Ms cascode unit
+XMc1 WE VCASS DM VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ Ms cascode unit
+XMc2 WE VCASS DM VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ Ms cascode unit
 
 * N path: Ms copy into a cascoded PMOS mirror, two units a side
 XMn DN G VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ Ms unit, k = 1/2
-XMnc VPN VCAS DN VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ Ms cascode unit
+XMnc VPN VCASS DN VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ Ms cascode unit
 XPn1 SN VPN AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ PMOS mirror unit
 XPn2 SN VPN AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ PMOS mirror unit
 XPnc1 VPN VPCS SN AVDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ PMOS cascode unit
@@ -51,6 +56,6 @@ XPfc2 X VPCS SF AVDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.5
 XPfc3 X VPCS SF AVDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ PMOS cascode unit
 XPfc4 X VPCS SF AVDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ PMOS cascode unit
 XMp DP G VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ Ms unit, k = 1/2
-XMpc X VCAS DP VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ Ms cascode unit
+XMpc X VCASS DP VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ Ms cascode unit
 XPcg IP VSS X X sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak, so X sits high enough above IP at ff; own well at X
 .ends steer

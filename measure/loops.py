@@ -1,5 +1,5 @@
 # SPDX-License-Identifier: Apache-2.0
-"""Phase margins of the RE and WE loops from the probe runs of bench/loops.sp."""
+"""Phase margins of the RE and WE loops in each wake state from the probe runs of bench/loops.sp."""
 
 import glob
 import os
@@ -11,14 +11,19 @@ from measure import waves
 
 LOOPS = {"re": "pm1_deg", "we": "pm2_deg"}
 
+# wake states in which each loop is closed: start (RE switch closed, WE
+# floating), enable (switch closed, WE held) and ready (switch open)
+STATES = {"re": ("start", "enable", "ready"), "we": ("enable", "ready")}
 
-def probe_runs(folder, loop, end):
-    """Frequency and the three probe quantities of one loop at one window end."""
-    voltage = waves.read(os.path.join(folder, f"{loop}_voltage_{end}.txt"))
-    current = waves.read(os.path.join(folder, f"{loop}_current_{end}.txt"))
+
+def probe_runs(folder, loop, state, end):
+    """Frequency and the three probe quantities of one loop in one state at one window end."""
+    where = f"{loop} loop, {state}, at {end} V"
+    voltage = waves.read(os.path.join(folder, f"{loop}_voltage_{state}_{end}.txt"))
+    current = waves.read(os.path.join(folder, f"{loop}_current_{state}_{end}.txt"))
     frequency = waves.column(voltage, "frequency")
     if not np.array_equal(frequency, waves.column(current, "frequency")):
-        raise waves.MeasureError(f"{loop} loop at {end} V: the two probe runs have different frequencies")
+        raise waves.MeasureError(f"{where}: the two probe runs have different frequencies")
     near = waves.column(voltage, "re") + 1j * waves.column(voltage, "im")
     far = waves.column(voltage, "far_re") + 1j * waves.column(voltage, "far_im")
     through = waves.column(current, "i_re") + 1j * waves.column(current, "i_im")
@@ -66,24 +71,44 @@ def margin(frequency, gain):
 
 
 def ends(folder):
-    """Window ends for which the deck wrote probe files."""
-    names = glob.glob(os.path.join(folder, "re_voltage_*.txt"))
-    found = sorted(os.path.basename(name)[len("re_voltage_"):-len(".txt")] for name in names)
+    """Window ends for which the deck wrote probe files of the RE loop."""
+    names = glob.glob(os.path.join(folder, "re_voltage_*_*.txt"))
+    found = sorted({os.path.basename(name)[:-len(".txt")].split("_", 3)[3] for name in names}, key=float)
     if not found:
         raise waves.MeasureError(f"no probe files in {folder}")
     return found
 
 
+def fallbacks(folder):
+    """Operating points of the run that ngspice reached only through its transient fallback."""
+    log = os.path.join(folder, "run.log")
+    if not os.path.isfile(log):
+        raise waves.MeasureError(f"no simulator log {log}")
+    with open(log, errors="replace") as handle:
+        return sum("Transient op started" in line for line in handle)
+
+
 def measure(folder):
-    """Worst phase margin of each loop over the window ends, its crossover and DC gain."""
+    """Worst phase margin of each loop over the wake states and window ends.
+
+    Each loop also gets its worst margin in every state in which it is closed,
+    the crossover of its worst case and its lowest DC gain.
+    """
+    count = fallbacks(folder)
+    if count:
+        raise waves.MeasureError(f"{count} operating points came from ngspice's transient fallback")
     figures = {}
     for loop, name in LOOPS.items():
         results = []
-        for end in ends(folder):
-            frequency, near, far, through = probe_runs(folder, loop, end)
-            results.append(margin(frequency, tian(near, far, through)))
-            print(f"{loop} loop at V_cell = {end} V: {results[-1][0]:.1f} deg, "
-                  f"crossover {results[-1][1] / 1e3:.2f} kHz, DC gain {results[-1][2]:.1f} dB")
+        for state in STATES[loop]:
+            in_state = []
+            for end in ends(folder):
+                frequency, near, far, through = probe_runs(folder, loop, state, end)
+                in_state.append(margin(frequency, tian(near, far, through)))
+                print(f"{loop} loop, {state}, at V_cell = {end} V: {in_state[-1][0]:.1f} deg, "
+                      f"crossover {in_state[-1][1] / 1e3:.2f} kHz, DC gain {in_state[-1][2]:.1f} dB")
+            figures[name.replace("_deg", f"_{state}_deg")] = min(result[0] for result in in_state)
+            results += in_state
         worst = min(results, key=lambda result: result[0])
         figures[name] = worst[0]
         figures[f"ugf_{loop}_khz"] = worst[1] / 1e3

@@ -43,6 +43,7 @@ BLOCKS = [
     ("cco", None, "vd_cco"),
     ("seq", None, "vd_seq"),
     ("lvlshift_pd", "va_shift_pd", "vd_shift_pd"),
+    ("lvlshift_wen", "va_shift_wen", "vd_shift_wen"),
     ("lvlshift_rdy", "va_shift_rdy", "vd_shift_rdy"),
 ]
 

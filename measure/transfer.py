@@ -14,9 +14,31 @@ from measure import rings, waves
 POINTS = 9
 
 
+# Both loops closed through the whole record: WE at V_WE and RE at V_in within
+# 20 mV, G above 0.3 V (Ms on), and the RDY and WEN hold carrying under 1 nA on
+# average, so the point is the awake channel and not a fallback operating point.
+# The hold is averaged because ring edges couple spikes of a few nA into the
+# held nets.
+LOOP_ERROR = 0.02
+GATE_LEAST = 0.3
+HOLD_MOST = 1e-9
+
+
+def closed_loop(data, path):
+    worst_we = float(np.max(np.abs(waves.column(data, "we_err"))))
+    worst_re = float(np.max(np.abs(waves.column(data, "re_err"))))
+    gate = float(np.min(waves.column(data, "gate")))
+    hold = abs(float(np.mean(waves.column(data, "hold"))))
+    if worst_we > LOOP_ERROR or worst_re > LOOP_ERROR or gate < GATE_LEAST or hold > HOLD_MOST:
+        raise waves.MeasureError(
+            f"{path}: not the awake channel (WE off V_WE by {worst_we * 1e3:.1f} mV, RE off V_in by "
+            f"{worst_re * 1e3:.1f} mV, G down to {gate:.3f} V, hold {hold * 1e9:.2f} nA)")
+
+
 def point(path):
     """(I_cell, f_P, f_N) of one point file: I_cell in A as the window's mean, frequencies in Hz."""
     data = waves.read(path)
+    closed_loop(data, path)
     current = float(np.mean(waves.column(data, "icell")))
     high, low = rings.pair_frequencies(data, path)
     return current, high, low

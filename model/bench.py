@@ -4,21 +4,15 @@
 import json
 import os
 import re
-import subprocess
 import sys
-import time
 
 import numpy as np
 
-from measure import rings, waves
+from measure import rings, spice, waves
+from measure.spice import Job, run_jobs, simulation_error
 from model import decks, figures
 from model.channel import Channel, ModelError, choose_order, fit_ring, residuals
 
-SPICEINIT = """\
-set num_threads=1
-set ng_nomodcheck
-set ngbehavior=hsa
-"""
 
 # Mismatch samples of the offset. signoff's own samples use seeds 1 to 8.
 OFFSET_SEEDS = [1, 2, 3]
@@ -50,59 +44,6 @@ FIT_TOLERANCE = 5e-4
 NOISE_BAND = (0.25, 500.0)
 
 NOISE_SEED = 20261223
-
-MAX_JOBS = 2
-
-
-class Job:
-    """One ngspice run of NAME.sp in the run folder, with its log and CPU time."""
-
-    def __init__(self, name, folder):
-        self.name = name
-        self.folder = folder
-        self.process = None
-        self.cpu = 0.0
-        self.wall = 0.0
-
-    def start(self):
-        self.log = open(os.path.join(self.folder, f"{self.name}.log"), "w")
-        self.begin = time.monotonic()
-        self.process = subprocess.Popen(["ngspice", "-b", f"{self.name}.sp"], cwd=self.folder,
-                                        stdout=self.log, stderr=subprocess.STDOUT)
-
-
-def run_jobs(jobs, log):
-    """Run ngspice on every job, MAX_JOBS at a time; raise if any fails."""
-    waiting = list(jobs)
-    running = {}
-    failed = []
-    while waiting or running:
-        while waiting and len(running) < MAX_JOBS:
-            job = waiting.pop(0)
-            job.start()
-            running[job.process.pid] = job
-        pid, status, usage = os.wait4(-1, 0)
-        job = running.pop(pid, None)
-        if job is None:
-            continue
-        job.log.close()
-        job.wall = time.monotonic() - job.begin
-        job.cpu = usage.ru_utime + usage.ru_stime
-        code = os.waitstatus_to_exitcode(status)
-        job.process.returncode = code
-        log(f"ngspice {job.name}: exit {code}, {job.cpu:.1f} CPU-s, {job.wall:.1f} s")
-        if code != 0 or simulation_error(os.path.join(job.folder, f"{job.name}.log")):
-            failed.append(job.name)
-    if failed:
-        raise ModelError(f"ngspice failed on {', '.join(failed)} (see their logs)")
-
-
-def simulation_error(path):
-    with open(path) as handle:
-        text = handle.read()
-    return re.search(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small", text,
-                     re.IGNORECASE | re.MULTILINE) is not None
-
 
 def mismatch_header(header, seed):
     """The run's header with mismatch switched on and the given seed."""
@@ -458,8 +399,7 @@ def main():
         log_file.flush()
 
     try:
-        with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-            handle.write(SPICEINIT)
+        spice.write_spiceinit(folder)
 
         def write(name, text):
             with open(os.path.join(folder, name), "w") as handle:

@@ -3,6 +3,8 @@
 
 import os
 
+from measure.spice import afe_body
+
 # injections of the sweep, -1.2 to +1.2 uA in steps of 0.3 uA
 SWEEP_CURRENTS = [-1.2e-6, -0.9e-6, -0.6e-6, -0.3e-6, 0.0, 0.3e-6, 0.6e-6, 0.9e-6, 1.2e-6]
 
@@ -34,7 +36,9 @@ Cckn ckn 0 {{cclk}}
 
 VHOLD rdy_hold 0 {{vdd}}
 RHOLD rdy_hold xafe.rdy 10k
-.nodeset v(xafe.xseq.timer)={{vdd}} v(xafe.rdy)={{vdd}} v(xafe.en)={{vdd}} v(xafe.en3)={{avdd}} v(xafe.en3b)=0
+RHOLDW rdy_hold xafe.wen 10k
+.nodeset v(xafe.xseq.tw)={{vdd}} v(xafe.xseq.tr)={{vdd}} v(xafe.wen)={{vdd}} v(xafe.rdy)={{vdd}} v(xafe.en)={{vdd}} v(xafe.en3)={{avdd}} v(xafe.en3b)=0
++ v(xafe.rdy3)={{avdd}} v(xafe.rdy3b)=0
 + v(xafe.pd3)=0 v(xafe.pd3b)={{avdd}} v(ce)={{rwe*avdd}} v(re)={{rwe*avdd}} v(we)={{rwe*avdd}}
 + v(we_cell)={{rwe*avdd}} v(xafe.vwe)={{rwe*avdd}}
 """
@@ -45,17 +49,6 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 """
-
-
-def afe_body(root):
-    """The afe subcircuit of ip/afe.spice without its includes, which the run's netlist replaces."""
-    path = os.path.join(root, "ip", "afe.spice")
-    with open(path) as handle:
-        lines = [line for line in handle if not line.lower().startswith(".include")]
-    text = "".join(lines)
-    if ".subckt afe" not in text or ".ends afe" not in text:
-        raise ValueError(f"{path} holds no afe subcircuit")
-    return text
 
 
 def head(title, header, netlist, current=0.0):

@@ -15,8 +15,9 @@ VPD pd_drive 0 pwl(0 {vdd} 5u {vdd} 5.002u 0)
 * cell potential input: V_in = V_WE - V_cell
 VVIN vin_drive 0 {rwe*avdd - vcell}
 
-* cell current through 10 Mohm
-VINJ inj_drive 0 {rwe*avdd - icell*rinj}
+* cell current, on as PD falls, as in the wake testbench
+EINJ inj_drive 0 WE_CELL 0 1
+IWAKE WE_CELL 0 pwl(0 0 5u 0 5.01u {icell})
 
 Xafe CE RE WE VIN IREF PD CKP CKN AVDD DVDD 0 afe
 CCKP CKP 0 42f

@@ -27,16 +27,16 @@ def two_pole(frequency, gain=1000.0, first=10.0, second=10e3):
     return gain / ((1 + s / first) * (1 + s / second))
 
 
-def write_loop(folder, loop, end, gain):
+def write_loop(folder, loop, state, end, gain):
     """Probe files whose Tian combination is gain (current injection almost all into the loop)."""
     through = np.full(gain.shape, -1 + 1e-12, dtype=complex)
     far = np.ones(gain.shape, dtype=complex)
     near = -gain * far
-    with open(os.path.join(folder, f"{loop}_voltage_{end}.txt"), "w") as handle:
+    with open(os.path.join(folder, f"{loop}_voltage_{state}_{end}.txt"), "w") as handle:
         handle.write(" frequency re im far_re far_im\n")
         for row in zip(FREQUENCY, near.real, near.imag, far.real, far.imag):
             handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
-    with open(os.path.join(folder, f"{loop}_current_{end}.txt"), "w") as handle:
+    with open(os.path.join(folder, f"{loop}_current_{state}_{end}.txt"), "w") as handle:
         handle.write(" frequency i_re i_im\n")
         for row in zip(FREQUENCY, through.real, through.imag):
             handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
@@ -78,45 +78,93 @@ def test_margin_rejects_gain_below_one():
         loops.margin(FREQUENCY, two_pole(FREQUENCY, gain=0.5))
 
 
+def write_bench(folder, ends=("-0.7", "0.8"), gains=None):
+    """Probe files of every loop in every state it is closed in; gains maps (loop, state, end) to a gain."""
+    gains = gains or {}
+    (folder / "run.log").write_text("Note: Starting source stepping\nNote: Source stepping completed\n")
+    for loop, states in loops.STATES.items():
+        for state in states:
+            for end in ends:
+                write_loop(folder, loop, state, end, gains.get((loop, state, end), two_pole(FREQUENCY, second=100e3)))
+
+
 @pytest.mark.parametrize("worse", ["-0.7", "0.8"])
 def test_worst_end_in_either_order(tmp_path, worse):
-    better = "0.8" if worse == "-0.7" else "-0.7"
-    for loop in ("re", "we"):
-        write_loop(tmp_path, loop, worse, two_pole(FREQUENCY, second=1e3))
-        write_loop(tmp_path, loop, better, two_pole(FREQUENCY, second=100e3))
+    slow = two_pole(FREQUENCY, second=1e3)
+    write_bench(tmp_path, gains={("re", "ready", worse): slow, ("we", "ready", worse): slow})
     figures = loops.measure(str(tmp_path))
-    low = loops.margin(FREQUENCY, two_pole(FREQUENCY, second=1e3))[0]
-    assert figures["pm1_deg"] == pytest.approx(low, abs=1e-6)
-    assert figures["pm2_deg"] == pytest.approx(low, abs=1e-6)
+    low = loops.margin(FREQUENCY, slow)
+    assert figures["pm1_deg"] == pytest.approx(low[0], abs=1e-6)
+    assert figures["pm2_deg"] == pytest.approx(low[0], abs=1e-6)
+    assert figures["ugf_re_khz"] == pytest.approx(low[1] / 1e3)
     assert figures["pm1_deg"] < 45
 
 
+@pytest.mark.parametrize("state", ["start", "enable", "ready"])
+def test_worst_state_sets_the_margin(tmp_path, state):
+    write_bench(tmp_path, gains={("re", state, "0.8"): two_pole(FREQUENCY, second=1e3)})
+    figures = loops.measure(str(tmp_path))
+    low = loops.margin(FREQUENCY, two_pole(FREQUENCY, second=1e3))[0]
+    assert figures["pm1_deg"] == pytest.approx(low, abs=1e-6)
+    assert figures[f"pm1_{state}_deg"] == pytest.approx(low, abs=1e-6)
+    others = [name for name in ("start", "enable", "ready") if name != state]
+    assert all(figures[f"pm1_{name}_deg"] > 80 for name in others)
+    assert figures["pm2_deg"] > 80
+
+
 def test_loops_are_kept_apart(tmp_path):
-    for end in ("-0.7", "0.8"):
-        write_loop(tmp_path, "re", end, two_pole(FREQUENCY, second=100e3))
-        write_loop(tmp_path, "we", end, two_pole(FREQUENCY, second=1e3))
+    write_bench(tmp_path, gains={("we", "enable", end): two_pole(FREQUENCY, second=1e3) for end in ("-0.7", "0.8")})
     figures = loops.measure(str(tmp_path))
     assert figures["pm1_deg"] > 80
     assert figures["pm2_deg"] < 45
+    assert figures["pm2_enable_deg"] < 45 < figures["pm2_ready_deg"]
 
 
-def test_missing_current_run_fails(tmp_path):
-    for loop in ("re", "we"):
-        write_loop(tmp_path, loop, "0.8", two_pole(FREQUENCY))
-    os.remove(tmp_path / "we_current_0.8.txt")
+def test_every_window_end_is_judged(tmp_path):
+    ends = ("-0.7", "-0.45", "0.05", "0.8")
+    write_bench(tmp_path, ends=ends, gains={("re", "enable", "0.05"): two_pole(FREQUENCY, second=1e3)})
+    assert loops.ends(str(tmp_path)) == list(ends)
+    assert loops.measure(str(tmp_path))["pm1_deg"] < 45
+
+
+def test_no_we_loop_before_wen(tmp_path):
+    write_bench(tmp_path)
+    assert not (tmp_path / "we_voltage_start_0.8.txt").exists()
+    assert "pm2_start_deg" not in loops.measure(str(tmp_path))
+
+
+@pytest.mark.parametrize("missing", ["we_current_ready_0.8.txt", "re_voltage_start_-0.7.txt", "we_voltage_enable_-0.7.txt"])
+def test_missing_probe_run_fails(tmp_path, missing):
+    write_bench(tmp_path)
+    os.remove(tmp_path / missing)
     with pytest.raises(waves.MeasureError, match="no waveform file"):
         loops.measure(str(tmp_path))
 
 
+def test_transient_fallback_fails(tmp_path):
+    write_bench(tmp_path)
+    with open(tmp_path / "run.log", "a") as handle:
+        handle.write("Warning: source stepping failed\nNote: Transient op started\nNote: Transient op finished successfully\n")
+    with pytest.raises(waves.MeasureError, match="1 operating points came from ngspice's transient fallback"):
+        loops.measure(str(tmp_path))
+
+
+def test_missing_log_fails(tmp_path):
+    write_bench(tmp_path)
+    os.remove(tmp_path / "run.log")
+    with pytest.raises(waves.MeasureError, match="no simulator log"):
+        loops.measure(str(tmp_path))
+
+
 def test_no_probe_files_fails(tmp_path):
+    (tmp_path / "run.log").write_text("")
     with pytest.raises(waves.MeasureError, match="no probe files"):
         loops.measure(str(tmp_path))
 
 
 def test_garbled_probe_file_fails(tmp_path):
-    for loop in ("re", "we"):
-        write_loop(tmp_path, loop, "0.8", two_pole(FREQUENCY))
-    shutil.copy(os.path.join(CASES, "loops_garbled.txt"), tmp_path / "re_voltage_0.8.txt")
+    write_bench(tmp_path)
+    shutil.copy(os.path.join(CASES, "loops_garbled.txt"), tmp_path / "re_voltage_enable_0.8.txt")
     with pytest.raises(waves.MeasureError):
         loops.measure(str(tmp_path))
 

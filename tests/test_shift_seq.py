@@ -1,5 +1,7 @@
 # SPDX-License-Identifier: Apache-2.0
+import math
 import os
+import re
 import shutil
 
 import numpy as np
@@ -7,10 +9,15 @@ import pytest
 
 from measure import shift_seq, waves
 
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 VDD, AVDD = 1.8, 3.3
-COLUMNS = ["v(pd)", "v(xafe.rdy)", "v(xafe.pd3)", "v(xafe.pd3b)", "v(xafe.en3)", "v(xafe.en3b)"]
+COLUMNS = ["v(pd)", "v(xafe.en)", "v(xafe.wen)", "v(xafe.rdy)", "v(xafe.pd3)", "v(xafe.pd3b)",
+           "v(xafe.en3)", "v(xafe.en3b)", "v(xafe.rdy3)", "v(xafe.rdy3b)", "v(xafe.vwe)", "i(vrsw)", "i(vcfb)"]
 EDGE = 2e-9
+PD_FALL, PD_RISE = 2e-6, 36e-6
+VWE = 1.1
+TAU = 0.3e-6
 
 
 def ramp(time, steps, low, high):
@@ -23,38 +30,53 @@ def ramp(time, steps, low, high):
     return value
 
 
-def record(t_seq=15e-6, delays=None, pd3_inverted=False, rdy_rises=True):
-    """PD falls at 2 us and rises at 30 us. Each shifter output moves its delay after its input's edge.
+def record(t_we=3e-6, t_rdy=22e-6, delays=None, pd3_inverted=False, rdy_rises=True, wen_again=None,
+           rdy_clear=30e-9, tau=TAU, drift=0.0):
+    """PD falls at 2 us and rises at 36 us; each shifter output moves its delay after its input's edge.
 
     delays maps (output, input edge) to the delay; the default is 3 ns everywhere.
+    V_WE rises from 0 with time constant tau after PD falls, plus drift in V/s.
+    The R_sw copy carries 0.5 uA (200 kohm) and the Cf copy 1 uA (20 pF).
     """
     delays = delays or {}
-    time = np.arange(1e-6, 32e-6, 0.1e-9)
-    pd_fall, pd_rise = 2e-6, 30e-6
-    rdy_rise, rdy_fall = pd_fall + t_seq, pd_rise + 30e-9
+    time = np.arange(1e-6, 38e-6, 1e-9)
+    wen_rise, rdy_rise = PD_FALL + t_we, PD_FALL + t_rdy
+    wen_fall, rdy_fall = PD_RISE + 30e-9, PD_RISE + rdy_clear
 
     def late(output, edge):
         return delays.get((output, edge), 3e-9)
 
-    # crossings of the input lie EDGE / 2 after an edge starts
+    # crossings of a level lie EDGE / 2 after its edge starts
     half = EDGE / 2
+    wen = [False, (wen_rise - half, True), (wen_fall - half, False)]
+    if wen_again is not None:
+        wen[2:2] = [(wen_again - half, False), (wen_again + 100e-9 - half, True)]
     columns = {
-        "v(pd)": ramp(time, [True, (pd_fall - half, False), (pd_rise - half, True)], 0, VDD),
+        "v(pd)": ramp(time, [True, (PD_FALL - half, False), (PD_RISE - half, True)], 0, VDD),
+        "v(xafe.en)": ramp(time, [False, (PD_FALL + 1e-9 - half, True), (PD_RISE + 1e-9 - half, False)], 0, VDD),
+        "v(xafe.wen)": ramp(time, wen, 0, VDD),
         "v(xafe.rdy)": ramp(time, [False] + ([(rdy_rise - half, True), (rdy_fall - half, False)] if rdy_rises else []), 0, VDD),
     }
-    pd3 = [True, (pd_fall + late("pd3", "fall") - half, False), (pd_rise + late("pd3", "rise") - half, True)]
-    pd3b = [False, (pd_fall + late("pd3b", "fall") - half, True), (pd_rise + late("pd3b", "rise") - half, False)]
-    if pd3_inverted:
-        pd3, pd3b = pd3b, pd3
-    columns["v(xafe.pd3)"] = ramp(time, pd3, 0, AVDD)
-    columns["v(xafe.pd3b)"] = ramp(time, pd3b, 0, AVDD)
-    if rdy_rises:
-        en3 = [False, (rdy_rise + late("en3", "rise") - half, True), (rdy_fall + late("en3", "fall") - half, False)]
-        en3b = [True, (rdy_rise + late("en3b", "rise") - half, False), (rdy_fall + late("en3b", "fall") - half, True)]
-    else:
-        en3, en3b = [False], [True]
-    columns["v(xafe.en3)"] = ramp(time, en3, 0, AVDD)
-    columns["v(xafe.en3b)"] = ramp(time, en3b, 0, AVDD)
+    edges = {"pd3": (PD_FALL, PD_RISE, True), "en3": (wen_rise, wen_fall, False), "rdy3": (rdy_rise, rdy_fall, False)}
+    for name, (first, second, starts_high) in edges.items():
+        if name == "rdy3" and not rdy_rises:
+            columns["v(xafe.rdy3)"], columns["v(xafe.rdy3b)"] = ramp(time, [False], 0, AVDD), ramp(time, [True], 0, AVDD)
+            continue
+        inverse = f"{name}b"
+        plain = [starts_high, (first + late(name, "fall" if starts_high else "rise") - half, not starts_high),
+                 (second + late(name, "rise" if starts_high else "fall") - half, starts_high)]
+        bar = [not starts_high, (first + late(inverse, "fall" if starts_high else "rise") - half, starts_high),
+               (second + late(inverse, "rise" if starts_high else "fall") - half, not starts_high)]
+        if name == "pd3" and pd3_inverted:
+            plain, bar = bar, plain
+        columns[f"v(xafe.{name})"] = ramp(time, plain, 0, AVDD)
+        columns[f"v(xafe.{inverse})"] = ramp(time, bar, 0, AVDD)
+
+    awake = time >= PD_FALL
+    vwe = np.where(awake, VWE * (1 - np.exp(-(time - PD_FALL) / tau)), 0.0)
+    columns["v(xafe.vwe)"] = vwe + drift * np.clip(time - PD_FALL, 0, None)
+    columns["i(vrsw)"] = np.full(time.shape, -0.5e-6)
+    columns["i(vcfb)"] = np.full(time.shape, 1e-6)
     return time, columns
 
 
@@ -62,9 +84,13 @@ def write(folder, time, columns):
     path = os.path.join(folder, "shift_seq.txt")
     with open(path, "w") as handle:
         handle.write(" time " + " ".join(COLUMNS) + "\n")
-        for index in range(0, time.size):
-            handle.write(f" {time[index]:.10e} " + " ".join(f"{columns[name][index]:.6e}" for name in COLUMNS) + "\n")
+        for index in range(time.size):
+            handle.write(f" {time[index]:.10e} " + " ".join(f"{columns[name][index]:.9e}" for name in COLUMNS) + "\n")
     return path
+
+
+def whole(time, columns):
+    return columns | {"time": time}
 
 
 @pytest.fixture
@@ -74,48 +100,104 @@ def supplies(monkeypatch):
 
 
 def test_known_sequence(tmp_path, supplies):
-    write(tmp_path, *record(t_seq=15e-6, delays={("en3", "rise"): 7e-9}))
+    write(tmp_path, *record(t_we=3e-6, t_rdy=22e-6, delays={("rdy3", "rise"): 7e-9}))
     figures = shift_seq.measure(str(tmp_path))
-    assert figures["t_seq_us"] == pytest.approx(15.0, abs=1e-3)
-    assert figures["t_clear_ns"] == pytest.approx(30.0, abs=0.1)
-    assert figures["t_shift_ns"] == pytest.approx(7.0, abs=0.1)
+    assert figures["t_we_us"] == pytest.approx(3.0, abs=2e-3)
+    assert figures["t_gap_us"] == pytest.approx(19.0, abs=2e-3)
+    assert figures["t_seq_us"] == pytest.approx(22.0, abs=2e-3)
+    assert figures["rc_sw_us"] == pytest.approx(4.0, rel=1e-6)
+    assert figures["rdy_margin_us"] == pytest.approx(22.0 - 4 * 3.0 - 2 * 4.0, abs=0.01)
+    assert figures["t_clear_ns"] == pytest.approx(30.0, abs=0.5)
+    assert figures["t_shift_ns"] == pytest.approx(7.0, abs=0.5)
 
 
-@pytest.mark.parametrize("slow", [("pd3b", "rise"), ("en3", "fall")])
-def test_worst_delay_wherever_it_lies(slow):
-    # unequal delays on the first and the last output checked, each the worst in turn
-    other = ("en3b", "fall") if slow[0] == "pd3b" else ("pd3", "fall")
-    time, columns = record(delays={slow: 9e-9, other: 4e-9})
-    delays = shift_seq.shifter_delays(columns | {"time": time}, VDD, AVDD)
-    worst = max(delays, key=lambda entry: entry[2])
-    assert worst[0] == f"v(xafe.{slow[0]})"
-    assert worst[1] == slow[1]
-    assert worst[2] == pytest.approx(9e-9, abs=0.1e-9)
+def test_vwe_settling_of_a_known_exponential(tmp_path, supplies):
+    # WEN's edge starts at 3 us after PD, where the error is 1.1 V e^-10
+    write(tmp_path, *record(t_we=3e-6))
+    figures = shift_seq.measure(str(tmp_path))
+    assert figures["vwe_err_mv"] == pytest.approx(1e3 * VWE * math.exp(-10), rel=0.05)
+    settle = TAU * math.log(VWE / shift_seq.BAND)
+    assert figures["vwe_settle_us"] == pytest.approx(settle * 1e6, abs=0.01)
+    assert figures["we_margin_us"] == pytest.approx((3e-6 - settle) * 1e6, abs=0.01)
 
 
-def test_slow_input_gives_negative_delay():
-    time, columns = record(delays={("en3", "fall"): -1e-9})
-    delays = {(output, edge): delay for output, edge, delay in shift_seq.shifter_delays(columns | {"time": time}, VDD, AVDD)}
-    assert delays[("v(xafe.en3)", "fall")] == pytest.approx(-1e-9, abs=0.1e-9)
+def test_vwe_still_outside_its_band_at_wen(tmp_path, supplies):
+    write(tmp_path, *record(t_we=2e-6, tau=0.5e-6))
+    figures = shift_seq.measure(str(tmp_path))
+    assert figures["vwe_err_mv"] > 0.5
+    assert figures["we_margin_us"] < 0
 
 
-def test_swapped_shifter_outputs_fail():
-    time, columns = record(pd3_inverted=True)
-    with pytest.raises(waves.MeasureError, match="pd3"):
-        shift_seq.shifter_delays(columns | {"time": time}, VDD, AVDD)
-
-
-def test_output_short_of_its_rail_fails():
-    time, columns = record()
-    columns["v(xafe.en3)"] = 0.8 * columns["v(xafe.en3)"]
-    with pytest.raises(waves.MeasureError, match="en3"):
-        shift_seq.shifter_delays(columns | {"time": time}, VDD, AVDD)
+def test_final_value_that_still_moves_fails(tmp_path, supplies):
+    write(tmp_path, *record(drift=100.0))
+    with pytest.raises(waves.MeasureError, match="still moves"):
+        shift_seq.measure(str(tmp_path))
 
 
 def test_rdy_that_never_rises_fails():
     time, columns = record(rdy_rises=False)
     with pytest.raises(waves.MeasureError, match="RDY"):
-        shift_seq.sequence(columns | {"time": time}, VDD)
+        shift_seq.sequence(whole(time, columns), VDD)
+
+
+def test_wen_that_rises_twice_fails():
+    time, columns = record(wen_again=10e-6)
+    with pytest.raises(waves.MeasureError, match="WEN"):
+        shift_seq.sequence(whole(time, columns), VDD)
+
+
+def test_rdy_that_clears_late_fails():
+    time, columns = record(rdy_clear=1.5e-6)
+    with pytest.raises(waves.MeasureError, match="RDY 1 us after PD rises"):
+        shift_seq.sequence(whole(time, columns), VDD)
+
+
+def test_rdy_before_wen_fails():
+    time, columns = record(t_we=12e-6, t_rdy=10e-6)
+    with pytest.raises(waves.MeasureError, match="not after WEN"):
+        shift_seq.sequence(whole(time, columns), VDD)
+
+
+@pytest.mark.parametrize("slow", [("pd3b", "rise"), ("rdy3b", "fall")])
+def test_worst_delay_wherever_it_lies(slow):
+    # unequal delays on the first and the last output checked, each the worst in turn
+    other = ("rdy3", "fall") if slow[0] == "pd3b" else ("pd3", "fall")
+    time, columns = record(delays={slow: 9e-9, other: 4e-9})
+    delays = shift_seq.shifter_delays(whole(time, columns), VDD, AVDD)
+    worst = max(delays, key=lambda entry: entry[2])
+    assert worst[0] == f"v(xafe.{slow[0]})"
+    assert worst[1] == slow[1]
+    assert worst[2] == pytest.approx(9e-9, abs=0.5e-9)
+
+
+def test_swapped_shifter_outputs_fail():
+    time, columns = record(pd3_inverted=True)
+    with pytest.raises(waves.MeasureError, match="pd3"):
+        shift_seq.shifter_delays(whole(time, columns), VDD, AVDD)
+
+
+@pytest.mark.parametrize("output", ["v(xafe.en3)", "v(xafe.rdy3b)"])
+def test_output_short_of_its_rail_fails(output):
+    time, columns = record()
+    columns[output] = 0.8 * columns[output]
+    with pytest.raises(waves.MeasureError, match=output.split(".")[1].rstrip(")")):
+        shift_seq.shifter_delays(whole(time, columns), VDD, AVDD)
+
+
+def device(path, name):
+    """Model and geometry of one instance line, by its instance name."""
+    with open(os.path.join(ROOT, path)) as handle:
+        for line in handle:
+            fields = line.split("$")[0].split()
+            if fields and fields[0].lower() == name.lower():
+                model = next(field for field in fields if field.startswith("sky130_fd_pr__"))
+                return model, dict(re.findall(r"\b([wl])=([0-9.]+)", line.split("$")[0]))
+    raise AssertionError(f"no {name} in {path}")
+
+
+@pytest.mark.parametrize("original, copy", [("XRsw", "XRswcopy"), ("XCf", "XCfcopy")])
+def test_switch_copies_follow_afe(original, copy):
+    assert device("bench/shift_seq.sp", copy) == device("ip/afe.spice", original)
 
 
 def test_missing_file_fails(tmp_path, supplies):

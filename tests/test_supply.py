@@ -37,8 +37,8 @@ def test_power_down_garbled_file(tmp_path):
         supply.power_down(str(tmp_path))
 
 
-AMMETERS = ["va_op1", "va_op2", "va_bias", "va_steer", "va_shift_pd", "va_shift_rdy",
-            "vd_cco", "vd_seq", "vd_shift_pd", "vd_shift_rdy"]
+AMMETERS = ["va_op1", "va_op2", "va_bias", "va_steer", "va_shift_pd", "va_shift_wen", "va_shift_rdy",
+            "vd_cco", "vd_seq", "vd_shift_pd", "vd_shift_wen", "vd_shift_rdy"]
 
 
 def write_power(path, avdd_current, dvdd_current, we_current=None, hold=0.0, split=1.0):

@@ -13,11 +13,19 @@ def square(time, frequency, phase=0.0):
     return np.where(np.mod(time * frequency + phase, 1.0) < 0.5, 1.8, 0.0)
 
 
-def write_point(folder, number, current, high, low, stop=12e-6):
+LOOPS = "we_err re_err gate hold"
+
+
+def loop_columns(size, gate=0.8):
+    return [np.full(size, 1e-4), np.full(size, -1e-4), np.full(size, gate), np.full(size, 1e-12)]
+
+
+def write_point(folder, number, current, high, low, stop=12e-6, gate=0.8):
     time = np.arange(0.0, stop, 1e-9)
-    rows = np.column_stack([time, square(time, high), square(time, low, 0.3), np.full(time.size, current)])
+    rows = np.column_stack([time, square(time, high), square(time, low, 0.3), np.full(time.size, current)]
+                           + loop_columns(time.size, gate))
     path = folder / f"point{number}.txt"
-    header = "time v(ckp) v(ckn) icell"
+    header = "time v(ckp) v(ckn) icell " + LOOPS
     np.savetxt(path, rows, header=header, comments="")
     return path
 
@@ -92,13 +100,19 @@ def test_start_up_period_is_not_counted(tmp_path):
     ckn = np.zeros(time.size)
     for edge in edges_n:
         ckn[(time >= edge) & (time < edge + 100e-9)] = 1.8
-    rows = np.column_stack([time, square(time, 10e6), ckn, np.full(time.size, 1.2e-6)])
+    rows = np.column_stack([time, square(time, 10e6), ckn, np.full(time.size, 1.2e-6)] + loop_columns(time.size))
     path = tmp_path / "point8.txt"
-    np.savetxt(path, rows, header="time v(ckp) v(ckn) icell", comments="")
+    np.savetxt(path, rows, header="time v(ckp) v(ckn) icell " + LOOPS, comments="")
     low = transfer.point(str(path))[2]
     assert low == pytest.approx(1 / settled, rel=2e-3)
     counted = waves.frequency(waves.crossings(time, ckn, 0.9, "rise"))
     assert counted > 1.01 / settled
+
+
+def test_open_loop_point_fails(tmp_path):
+    path = write_point(tmp_path, 0, 0.0, 5e6, 5e6, gate=0.0)
+    with pytest.raises(waves.MeasureError, match="not the awake channel"):
+        transfer.point(str(path))
 
 
 def test_too_few_periods_fail(tmp_path):

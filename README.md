@@ -14,7 +14,7 @@ bogmoss-redox is a hard macro on SKY130 that measures the cell current of a thre
                     | CKP                          | CKN
               conv: Gray counters, FS capture, decode, first difference
                     --> CODE[15:0] (P - N), VALID
- PD --> seq (RDY about 14 us after PD falls) --> lvlshift (PD3, EN3 on AVDD)
+ PD --> seq (WEN about 4 us, RDY about 60 us after PD falls) --> lvlshift (PD3, EN3, RDY3 on AVDD)
 ```
 
 I_cell is the current leaving the WE pin into the cell, positive for oxidation (V_cell > 0), and CODE is positive for positive I_cell.
@@ -83,16 +83,16 @@ The project needs the sign-off command `signoff`, which is installed on the mach
 | Block | Supply | Function |
 |---|---|---|
 | op1 | AVDD | two-stage Miller op-amp, PMOS input in its own well, drives CE so that RE follows VIN |
-| op2 | AVDD | two-stage Miller op-amp, holds WE at V_WE through Ms, parked until RDY |
-| bias | AVDD | IREF diode (1.0 uA in), sinks of 0.2, 0.2 and 0.4 uA, VCAS, V_WE = AVDD / 3 with a 1.4 us filter |
+| op2 | AVDD | two-stage Miller op-amp, holds WE at V_WE through Ms, parked with G at its operating point until WEN |
+| bias | AVDD | IREF diode (1.0 uA in), sinks of 0.2, 0.2 and 0.4 uA, VCAS, V_WE = AVDD / 3 with no filter capacitor |
 | steer | AVDD | EI_ref into WE, Ms and its cascoded copies, ring currents k(EI_ref +- I_cell) |
 | ring, cco | DVDD | two current-starved five-stage rings with RC-filtered bias and full-swing buffers, the drawn core |
-| lvlshift | DVDD to AVDD | PD and RDY to AVDD, no static current |
-| seq | DVDD | ring enable and the wake timer (RDY 10 to 20 us after PD falls over the corners and crossings) |
+| lvlshift | DVDD to AVDD | PD, WEN and RDY to AVDD, no static current |
+| seq | DVDD | ring enable and the wake timer: WEN a few us after PD falls, RDY from a second RC started at WEN |
 
 V_WE is AVDD / 3, so V_in must be driven as AVDD / 3 - V_cell, where only the first term tracks AVDD. OP1's input range at ss, 3.0 V, 0 C is 0.034 to 2.044 V (bench/op1_icmr.sp), which holds RE from V_WE - 0.8 V to V_WE + 0.7 V with 116 mV to spare at the bottom and 294 mV at the top.
 
-The logic presents the code of window k (FS rising edge k to edge k+1, counted from the fall of PD) at edge k+2. VALID first rises at edge 5 with window 3 and stays high until PD rises.
+The logic presents the code of window k (FS rising edge k to edge k+1, counted from the fall of PD) at edge k+2. VALID rises on the first window that starts after both ring counters have left reset, as seen through a synchronizer in the FS domain, and after a blanking of BLANKING windows (a parameter of conv, 0 by default); it stays high until PD rises. With rings that start at once, VALID rises at edge 5 with window 3.
 
 `make chan` runs the chan testbench (afe with conv through d_cosim, FS at 20 kHz, +1.0 uA for three valid windows and then -1.0 uA) and prints each valid window's code beside the ring edges counted in it. At tt it prints (CI run of commit 66805d4):
 

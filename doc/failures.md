@@ -116,3 +116,38 @@ The first model bench took 316 CPU-s at tt with four mismatch seeds and 9 us agr
 
 ## records: wake away from rest and over mismatch
 The recorded wake runs miss the specification's 100 us, as the design review expected for starts away from rest: 751 us to V_cell = -0.7 V and 1115 us to +0.8 V at ss, 502 us with Cdl left at +0.3 V, and no settling within 600 us at -0.3 V. From rest over 8 mismatch samples at tt, four samples settle in 163 to 214 us and four not within 250 us, because a low N-ring current at +1.2 uA starts that ring late. These stay open with the wake row.
+
+## wake: RE, WE and their wiring drained by the cell current before op1 starts
+In the first run of the new sequence (WEN 2.5 us and RDY about 20 us after PD falls at tt, R_sw 200 kohm), the +1.2 uA bench current, switched on as PD falls, drew RE, WE and everything on them down to -0.45 V before op1 could source it, and op1's 1.9 uA source, less the 1.2 uA drawn, lifted them at only about 0.4 V/us. RE was still 0.3 V low at WEN, so op2 drove G down to 0.5 V, Ms stayed off for 30 us and the N ring started only at 45 us. WEN now comes about 4 us after PD falls, after RE has arrived, and a second copy of op1's output source is switched onto CE until WEN.
+
+## wake: V_WE coupled from the floating WE
+Without the divider's filter capacitor, V_WE should settle within 0.5 mV in about 2.5 us. While WE floats and follows RE, the input pair of op2 couples that motion through its gate capacitance into V_WE's 1 Mohm, which stood 65 mV high at 2.5 us. The WEN timer now waits for the slowest of those settlings at the corners (the timer comments give the margin).
+
+## wake: RE switch resonance
+With R_sw Cf = 4 us, the RE switch state is a second-order system in V_cell: op1 holding its input at V_in through R_sw and Cf makes RE look like an inductance Rs R_sw Cf, which resonates with Cdl and is damped only by Rs, with zeta = 0.32. The wake runs rang with a period near 40 us, and the loops testbench found 10 to 31 degrees in that state. R_sw was raised to one Rf leg (1.1 Mohm, zeta near 0.74) and then set at 900 kohm (zeta near 0.67), where pm_op2 is 50.2 degrees at ff; 700 kohm gave 39.9. The envelope of that settling is 2 Rs Cdl = 20 us whatever R_sw is.
+
+## wake: three attempts at the 40 us target
+The wake-up was run at tt, ss and ff after each change below (`signoff sim signoff/chan.toml wake`, with the extracted core); each figure is the worse polarity.
+
+| Attempt | Sequence | tt | ss | ff |
+|---|---|---|---|---|
+| 1 | WEN 2.5 us and RDY about 25 us after PD falls, R_sw 200 kohm, no op1 boost | about 125 us (tt only) | | |
+| 2 | WEN about 4 us, op1 source boost until WEN, R_sw 1.1 Mohm, RDY 28 us | 132.4 us | 114.0 us | |
+| 3 | as 2, RDY 60 us | 100.5 us | 107.3 us | 89.1 us |
+| 4 | as 3, R_sw 900 kohm (700 kohm left pm_op2 at 39.9 degrees at ff), RDY 55 to 60 us | 99.8 us | 106.2 us | 113.1 us |
+
+In attempt 2 the -1.2 uA run still carried 404 nA of excess Rs current at RDY, because the WE loop was still taking up the cell current. G is preset at the zero-current operating point, about 0.1 V short of the one at -1.2 uA, and the WE loop moves it in some 30 us. The error then came back through Rf Cf = 110 us.
+
+The floor is the handover of the cell current at WEN. Before WEN the cell current flows from CE through Rs, so Cf holds Rs I_cell, 12 mV at 1.2 uA. After WEN, WE carries it and Cf must return to zero through R_sw parallel Rf. Until it has, RE stands off V_in and moves V_cell. With WE held, the switch's damping is zeta = 0.5 sqrt(R_sw Cf / Rs Cdl), and pm_op2 at ff needs zeta near 0.67. So the relaxation time constant is at least about 15 us, and 12 mV must fall to about 0.1 mV before V_cell moves slowly enough for the 0.5% band, which takes some 4.5 time constants. That puts the wake near 70 us at best, and the runs above read 89 to 113 us with the second-order overshoot and the RDY step. Meeting 40 us needs the handover to leave Cf at its final value, or a WE path that carries the cell current from release, and neither is in this sequence.
+
+## loops: transient-fallback operating points passed the checks
+With gmin stepping off, 16 AC runs at ss took ngspice's transient-fallback operating point, and the gain and follow checks accepted them (pm_op2 31.8 degrees at 1.6 MHz, 29.5 dB of RE gain instead of 60 dB). With gmin stepping on and a source-stepping retry the same circuit gives 95.5 degrees, and the measurement now refuses any run whose log shows a transient fallback.
+
+## logic: the early-VALID fault hides behind blanking
+With a blanking of two windows, taking VALID one FS edge early changes nothing, so a blanked copy of conv reports no failure for tests/faults/conv_valid_early.patch. The logic testbench keeps a copy at the default blanking of 0, which catches it.
+
+## seq: RDY short of its rule after R_sw grew
+With R_sw at 1.1 Mohm the first RDY timers (eight legs, then nineteen on eight capacitor units) left t_rdy 0.5 to 10 us short of 4 t_we + 2 R_sw Cf at six of nine corners and crossings. The RDY timer is now sized from the measured ratio of R_sw Cf to t_we, and shift_seq measures R_sw Cf on copies of afe's devices in the same run.
+
+## shift_seq: record too short for the new RDY
+At ss_cold_high RDY rose only 0.8 us before PD rose again, which read as a rail failure. The record now covers the longest t_rdy.
