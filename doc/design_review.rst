@@ -248,7 +248,7 @@ last column names.
    * - W1
      - OP1's start-up left about 3 mV on Cf, which returned through Rf Cf = 110 us.
      - blocks wake
-     - A resistor of res_high_po with a g5v0d10v5 transmission gate is across Rf from release until RDY. It is 900 kohm rather than the 200 kohm first planned, because with WE held it resonates with Cdl (finding W4), so Cf follows CE - RE with (R_sw parallel Rf) Cf of about 15 us.
+     - Cf is shorted through about 100 kohm of res_high_po and a g5v0d10v5 transmission gate from release until RDY, so op1 follows V_in at CE and Cf holds its settled value of zero. The plan's switch across Rf was built first and replaced: before WEN the cell current flows through Rs, so a Cf that follows CE - RE stores Rs I_cell (12 mV at 1.2 uA) and must hand it back through R_sw Cf once WE takes the current, at 15 us or more because of finding W4 (doc/failures.md).
      - wake prints the voltage on Cf and the Rs current at RDY against their final values, CI.
    * - W2
      - The wake testbench drove the cell current from time zero into floating electrodes, took its reference while it still drifted, and judged single periods.
@@ -258,12 +258,12 @@ last column names.
    * - W3
      - The EI_ref cascodes turned on while G slewed up from VSS, so WE took about 1 uA for a microsecond.
      - blocks wake
-     - While parked, op2's output device is a diode on its own source current, so G, the first stage and Cc start at the zero-current operating point, and steer switches the Ms cascodes with the PMOS ones, so EI_ref and Ms start together at WEN. G is still about 0.1 V short of its operating point at -1.2 uA, which the WE loop takes up in some 30 us.
+     - While parked, op2's output device is a diode on its own source current, so G, the first stage and Cc start near the zero-current operating point, and steer switches the Ms cascodes with the PMOS ones, so EI_ref and Ms start together at WEN. G is still about 0.1 V short of its operating point at -1.2 uA and 0.03 V long at +1.2 uA, which the WE loop takes up in some 30 us.
      - wake prints the WE current in the first 2 us after WEN, CI.
    * - W4
      - OP1 with its input tied straight to RE and WE held has about 10 degrees of margin.
      - blocks wake and pm_op1
-     - The switch is a resistor. With WE held, op1 makes RE look like an inductance Rs R_sw Cf, damped only by Rs with zeta = 0.5 sqrt(R_sw Cf / Rs Cdl). At 200 kohm the loops testbench found 10 to 31 degrees and at 700 kohm 39.9 degrees at ff, so R_sw is 900 kohm (zeta near 0.67).
+     - The switch is a resistor and no longer ties op1's input to RE. A resistor from RE to op1's input with WE held makes RE look like an inductance Rs R_sw Cf, damped only by Rs with zeta = 0.5 sqrt(R_sw Cf / Rs Cdl); at 200 kohm the loops testbench found 10 to 31 degrees. Across Cf the switch makes op1 a follower of V_in at CE.
      - loops in the three states (switch closed with WE floating, switch closed with WE held, switch open), both window ends, CI.
    * - W5
      - With the divider's 1.2 pF filter, V_WE was still 97 mV short 4 us after release at ss.
@@ -273,8 +273,8 @@ last column names.
    * - W6
      - The float charge returned after RDY, which left Cf 4 mV off.
      - blocks wake
-     - RDY's delay starts at WEN from a second RC of the same leg, capacitor and trip stage. The handover of the cell current from Rs to WE at WEN leaves an error of Rs I_cell on Cf, which must decay below about 0.2 mV before RDY, so t_rdy is about 66 us at tt rather than the 18 us first planned. That handover sets a floor near 70 us on the wake, so the 40 us target is not met (doc/failures.md).
-     - wake prints the Rs current at RDY, CI.
+     - RDY's delay starts at WEN from a second RC of the same leg, capacitor and trip stage. With Cf held at zero, opening the switch changes nothing, so RDY needs only to follow the return of the float charge (about 60 us at +1.2 uA, where WE has 0.4 uA to spare) and to meet t_rdy >= 4 t_we + 2 R_sw Cf. The float charge returning at that rate sets the wake near 100 us, so the 40 us target is not met (doc/failures.md).
+     - wake prints the Rs current at RDY, CI. shift_seq prints t_we, t_rdy - t_we and the margin of the rule.
    * - W7
      - VALID rose on the third FS window whatever the rings did.
      - blocks function

@@ -124,10 +124,10 @@ In the first run of the new sequence (WEN 2.5 us and RDY about 20 us after PD fa
 Without the divider's filter capacitor, V_WE should settle within 0.5 mV in about 2.5 us. While WE floats and follows RE, the input pair of op2 couples that motion through its gate capacitance into V_WE's 1 Mohm, which stood 65 mV high at 2.5 us. The WEN timer now waits for the slowest of those settlings at the corners (the timer comments give the margin).
 
 ## wake: RE switch resonance
-With R_sw Cf = 4 us, the RE switch state is a second-order system in V_cell: op1 holding its input at V_in through R_sw and Cf makes RE look like an inductance Rs R_sw Cf, which resonates with Cdl and is damped only by Rs, with zeta = 0.32. The wake runs rang with a period near 40 us, and the loops testbench found 10 to 31 degrees in that state. R_sw was raised to one Rf leg (1.1 Mohm, zeta near 0.74) and then set at 900 kohm (zeta near 0.67), where pm_op2 is 50.2 degrees at ff; 700 kohm gave 39.9. The envelope of that settling is 2 Rs Cdl = 20 us whatever R_sw is.
+With R_sw Cf = 4 us, the RE switch state is a second-order system in V_cell: op1 holding its input at V_in through R_sw and Cf makes RE look like an inductance Rs R_sw Cf, which resonates with Cdl and is damped only by Rs, with zeta = 0.32. The wake runs rang with a period near 40 us, and the loops testbench found 10 to 31 degrees in that state. R_sw was raised to one Rf leg (1.1 Mohm, zeta near 0.74) and then set at 900 kohm (zeta near 0.67), where pm_op2 is 50.2 degrees at ff; 700 kohm gave 39.9. The switch was later moved across Cf (attempt 5 of the next note), where no such resonance arises. The envelope of that settling is 2 Rs Cdl = 20 us whatever R_sw is.
 
-## wake: three attempts at the 40 us target
-The wake-up was run at tt, ss and ff after each change below (`signoff sim signoff/chan.toml wake`, with the extracted core); each figure is the worse polarity.
+## wake: attempts at the 40 us target
+The wake-up was run after each change below (`signoff sim signoff/chan.toml wake`, with the extracted core, 240 to 360 us runs unless noted; attempt 1 at tt from a schematic-core deck of 150 us); each figure is the worse polarity.
 
 | Attempt | Sequence | tt | ss | ff |
 |---|---|---|---|---|
@@ -135,10 +135,13 @@ The wake-up was run at tt, ss and ff after each change below (`signoff sim signo
 | 2 | WEN about 4 us, op1 source boost until WEN, R_sw 1.1 Mohm, RDY 28 us | 132.4 us | 114.0 us | |
 | 3 | as 2, RDY 60 us | 100.5 us | 107.3 us | 89.1 us |
 | 4 | as 3, R_sw 900 kohm (700 kohm left pm_op2 at 39.9 degrees at ff), RDY 55 to 60 us | 99.8 us | 106.2 us | 113.1 us |
+| 5 | switch across Cf (100 kohm) in place of the one across Rf, RDY 64 to 69 us | 94.7 us | 98.0 us (200 us runs) | 103.8 us (200 us runs) |
+| 6 | as 5, op2's XMdrive 16 um wide, so G is preset 10 mV lower (for +1.2 uA) | | 99.3 us | 105.4 us |
 
 In attempt 2 the -1.2 uA run still carried 404 nA of excess Rs current at RDY, because the WE loop was still taking up the cell current. G is preset at the zero-current operating point, about 0.1 V short of the one at -1.2 uA, and the WE loop moves it in some 30 us. The error then came back through Rf Cf = 110 us.
 
-The floor is the handover of the cell current at WEN. Before WEN the cell current flows from CE through Rs, so Cf holds Rs I_cell, 12 mV at 1.2 uA. After WEN, WE carries it and Cf must return to zero through R_sw parallel Rf. Until it has, RE stands off V_in and moves V_cell. With WE held, the switch's damping is zeta = 0.5 sqrt(R_sw Cf / Rs Cdl), and pm_op2 at ff needs zeta near 0.67. So the relaxation time constant is at least about 15 us, and 12 mV must fall to about 0.1 mV before V_cell moves slowly enough for the 0.5% band, which takes some 4.5 time constants. That puts the wake near 70 us at best, and the runs above read 89 to 113 us with the second-order overshoot and the RDY step. Meeting 40 us needs the handover to leave Cf at its final value, or a WE path that carries the cell current from release, and neither is in this sequence.
+With a switch across Rf the floor is the handover of the cell current at WEN. Before WEN the cell current flows from CE through Rs, so Cf holds Rs I_cell, 12 mV at 1.2 uA. After WEN, WE carries it and Cf must return to zero through R_sw parallel Rf, while RE stands off V_in and moves V_cell. With WE held, the switch's damping is zeta = 0.5 sqrt(R_sw Cf / Rs Cdl), and pm_op2 at ff needs zeta near 0.67, so that relaxation has a time constant of at least about 15 us. Attempt 5 moves the switch across Cf, which then holds zero, its settled value, and the loops keep 60.8 degrees or more in every state. What remains is the float charge, about 5 pC at 1.2 uA, which at +1.2 uA can return only at the 0.4 uA that EI_ref leaves, so the WE loop winds up and V_cell overshoots by about 2 mV before it settles. Attempt 6 did not help and was reverted. Meeting 40 us needs a shorter float or more headroom on WE during the wake, and neither is in this sequence.
+
 
 ## loops: transient-fallback operating points passed the checks
 With gmin stepping off, 16 AC runs at ss took ngspice's transient-fallback operating point, and the gain and follow checks accepted them (pm_op2 31.8 degrees at 1.6 MHz, 29.5 dB of RE gain instead of 60 dB). With gmin stepping on and a source-stepping retry the same circuit gives 95.5 degrees, and the measurement now refuses any run whose log shows a transient fallback.
