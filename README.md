@@ -21,13 +21,13 @@ I_cell is the current leaving the WE pin into the cell, positive for oxidation (
 
 ## Results
 
-The results table is doc/results.md, and the datasheet (doc/datasheet.md) carries the same table. Both are written by doc/results.py from signoff's values of the CI run of commit ba06416 (`bash .ci/run` in a fresh clone, 30 minutes on 8 cores), and results.md also gives the run time of every testbench run. `make test` prints the same table for its own run. Rows that are not met stand in signoff/pending, which CI prints.
+The results table is doc/results.md, and the datasheet (doc/datasheet.md) carries the same table. Both are written by doc/results.py from signoff's values of the CI run of commit ef6cdb9 (`bash .ci/run` in a fresh clone on 8 cores), and results.md also gives the run time of every testbench run. `make test` prints the same table for its own run. Rows that are not met stand in signoff/pending, which CI prints.
 
 The ring pair (cco) is drawn (layout/cco.py, 9222.6 um2) and passes DRC in KLayout's deck and Magic's full rules and LVS in signoff/cco.toml. Every transistor testbench of signoff/chan.toml simulates cco as extracted from that layout (Magic, capacitance only) with the other blocks as schematics with junction areas and estimated wire loads, so span, inl, span_mc, inl_mc and core_span are extracted figures and the other transistor rows are schematic figures with the extracted core. afe keeps its estimated wire loads on the nets between the blocks (IP, IN, CKP and CKN among them), which lie outside the drawn core. The wiring of the core (469 fF in all) makes the rings about 35% slower than the schematic, so the span at tt is 12.4 MHz against 19.34 MHz on the schematic core (CI run of commit 41cb571).
 
 sndr, peak and model_agree are model figures. The model (model/) fits both rings at each corner to a sweep of the whole analog chain with the extracted core, adds the mismatch offset and an estimate of the front end's noise from .noise, and integrates and counts the ring phases as the counters do. logic_bench and logic_reset come from conv's own testbench and reset test in Icarus (rtl/tb/), and flow_violations, setup_slack and hold_slack from the stock OpenROAD flow on sky130hd (flow/), which also reports the counter power and the cells' leakage.
 
-In that run the channel meets every row but wake at tt, ss and ff: V_cell error, span and INL at the corners and over 8 mismatch samples, power-down current, active power, the whole channel's codes against its counted ring edges, both loops' phase margins, the model's SNDR, peak location and agreement, the logic's testbench and reset test, and the flow's violations and slack. The stretch rows of INL (0.3%) and SNDR (50 dB) are met at every corner. The wake row is not met (206.7, 185.0 and 160.7 us at tt, ss and ff against 100 us), so at an FS above about 10 kHz the first valid code comes before the channel has settled. At 20 kHz the first valid window starts 100 to 150 us after PD falls, while the differential frequency needs 161 to 207 us to come within 0.5% of its settled value. Until the wake row is met, the first valid codes of a scan at such rates must be discarded by the host. Three planted faults, one in the level shifter, one in the steer that moves the model's SNDR, and one in conv, are each caught by signoff, and a fourth in the drawn core is caught by LVS.
+The channel wakes in a new sequence: seq raises WEN about 4.5 us after PD falls, once op1 has lifted RE and V_WE has settled, and RDY about 65 us after PD falls. Until WEN op2 is parked with G at its operating point and WE floats; until RDY op1's Cf is shorted through 100 kohm. In signoff sim runs of that sequence the wake-up reads 94.7 us at tt, 99.3 us at ss and 103.8 to 105.4 us at ff, so the wake row is met at tt and ss and missed at ff by a few percent, and the design target of 40 us is not met (doc/failures.md records six attempts). The CI figures of every row are in doc/results.md. Four planted faults (the level shifter, the steer's N mirror, VALID one window early, and VALID without the counter-release gating) are caught by signoff, and a fifth in the drawn core is caught by LVS.
 
 Other runs: each block's shortest testbench at six crossings of the specification's ranges (doc/crossings.md, `make crossings`), the recorded wake-up runs away from rest, from drifted electrodes and over mismatch samples and the WE loop over the Ms current range (`make records`, in the datasheet), the model's long records (`make model-records`, in the datasheet), the ring-locking study (doc/ring_lock.md) and the steer operating point (doc/steer_op.md, schematic, before the core was drawn).
 

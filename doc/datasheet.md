@@ -67,15 +67,15 @@ Records too long for CI run on the model with `make model-records`, which first 
 
 ## Wake-up and sampling
 
-When PD falls, bias, V_WE and OP1 start, and the rings are enabled. RDY rises about 14 us later at tt (10 to 20 us over the corners and crossings). Until then OP2 is parked, Ms and EI_ref are off, WE floats, and each ring's filter resistor is bypassed.
+When PD falls, bias, V_WE and OP1 start, and the rings are enabled. OP1's Cf is shorted through 100 kohm, so OP1 follows V_in at CE, and a second copy of its output source helps it lift the electrodes. WE floats, OP2 is parked with G preset at its zero-current operating point, and Ms and EI_ref are off. WEN rises about 4.5 us later (3.7 to 5.8 us over the corners and crossings), once V_WE has settled: OP2 closes the WE loop, EI_ref and Ms start together, the rings get their currents and the source boost turns off. RDY rises from a second timer started at WEN, about 65 us after PD falls (52 to 85 us over the corners and crossings). It opens the Cf switch and each ring's filter bypass.
 
-FS rising edges are numbered from 1 after PD falls. The window from edge k to edge k+1 is presented as CODE at edge k+2. VALID rises at edge 5 with window 3 and stays high until PD rises. At FS = 20 kHz the first valid window starts 100 to 150 us after the release.
+FS rising edges are numbered from 1 after PD falls. The window from edge k to edge k+1 is presented as CODE at edge k+2. VALID rises on the first window that starts after both ring counters have left reset, as seen through a synchronizer in the FS domain, and after BLANKING windows (0 by default). It stays high until PD rises. With both rings running from WEN, VALID rises at edge 5 with window 3, which at FS = 20 kHz starts 100 us after the release.
 
-The wake-up specification is not met yet. From a cell at rest with +-1.2 uA flowing, the differential frequency settles to 0.5% in 161 to 207 us (206.7, 185.0 and 160.7 us at tt, ss and ff), against 100 us. The first valid code at an FS above about 10 kHz therefore comes before the channel has settled, and the host must discard the first codes of a scan until the wake row is met. The bench current charges Cdl while WE floats before RDY, and the RE loop settles through the Rf-Cf bypass with a time constant of 110 us.
+From a cell at rest with +-1.2 uA switched on as PD falls, the differential frequency comes within 0.5% of its settled value in 94.7 us at tt, 99.3 us at ss and 103.8 to 105.4 us at ff (signoff sim runs with the extracted core; the CI figures are in the results table). The wake row is therefore missed at ff by a few percent. The limit is the charge that the cell current puts on Cdl while WE floats, which at +1.2 uA returns only at the 0.4 uA that EI_ref leaves. The host should wake the channel with V_in at rest (V_in = V_WE), ramp at the scan rate, and discard codes from the first 110 us after PD falls.
 
 ![wake](wake_tt.png)
 
-Starts other than rest take longer, as the design review expected. These runs (transistors with the extracted core) come from `make records` on the tree of commit 98aca50:
+Starts other than rest take longer, as the design review expected. These runs (transistors with the extracted core) come from `make records` on the tree of commit 98aca50, with the earlier single-timer sequence, and have not been repeated with the present one:
 
 | Start | Corner | Current | Wake-up |
 |---|---|---|---|
