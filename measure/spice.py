@@ -4,6 +4,7 @@
 import os
 import re
 import subprocess
+import sys
 import time
 
 from measure import waves
@@ -32,6 +33,16 @@ class Job:
         self.begin = time.monotonic()
         self.process = subprocess.Popen(["ngspice", "-b", f"{self.name}.sp"], cwd=self.folder,
                                         stdout=self.log, stderr=subprocess.STDOUT)
+
+
+def command_environment(tag):
+    """($SIGNOFF_DIR, $SIGNOFF_HEADER, $SIGNOFF_NETLIST) of a command bench, or None with the reason printed."""
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
+    values = tuple(os.environ.get(name) for name in names)
+    if not all(values):
+        print(f"{tag}: SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set", file=sys.stderr)
+        return None
+    return values
 
 
 def write_spiceinit(folder):

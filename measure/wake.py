@@ -176,12 +176,10 @@ def deck(template, header, netlist, root, polarity, current):
 
 def bench():
     """Command bench: each polarity its own ngspice run, then the figures of both."""
-    folder = os.environ.get("SIGNOFF_DIR")
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if not folder or not header or not netlist:
-        print("wake: SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set", file=sys.stderr)
+    environment = spice.command_environment("wake")
+    if environment is None:
         return 1
+    folder, header, netlist = environment
     root = os.getcwd()
     try:
         with open(os.path.join(root, "bench", "wake.sp")) as handle:

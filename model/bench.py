@@ -385,12 +385,10 @@ def noise_rms_na(parameters):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if not folder or not header or not netlist:
-        print("model: SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set", file=sys.stderr)
+    environment = spice.command_environment("model")
+    if environment is None:
         return 1
+    folder, header, netlist = environment
     root = os.getcwd()
     log_file = open(os.path.join(folder, "model.log"), "w")
 
