@@ -21,8 +21,12 @@ DRIFT = 5e-4
 LEAST_RUN = 120e-6
 RUN_FACTOR = 3
 
-# review window for the WE current after WEN
+# review windows for the WE current after WEN and after RDY
+# The WE current carries the ring supply ripple (tens of nA at the ring
+# frequencies), so its move at RDY is read on 2 us means.
 KICK_SPAN = 2e-6
+RDY_SPAN = 10e-6
+RDY_MEAN = 2e-6
 
 RS = 10e3
 
@@ -104,6 +108,22 @@ def final(time, value, stop):
     return float(np.mean(value[time >= stop - REFERENCE_SPAN]))
 
 
+def window_mean(time, value, start, stop):
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise waves.MeasureError(f"no samples between {start * 1e6:.2f} and {stop * 1e6:.2f} us")
+    return float(np.trapezoid(value[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+
+
+def rdy_step(time, current, rdy):
+    """Largest move of the 2 us mean of current within RDY_SPAN after rdy, against the mean before it."""
+    before = window_mean(time, current, rdy - RDY_MEAN, rdy)
+    ends = rdy + RDY_MEAN + np.linspace(0, RDY_SPAN - RDY_MEAN, 33)
+    if ends[-1] > time[-1]:
+        raise waves.MeasureError("the record ends within 10 us of RDY")
+    return max(abs(window_mean(time, current, end - RDY_MEAN, end) - before) for end in ends)
+
+
 def review(data, vdd):
     """State of the sequence at WEN and RDY against the end of the run."""
     time = waves.column(data, "time")
@@ -115,6 +135,7 @@ def review(data, vdd):
     cf_voltage = waves.column(data, "v(ce)") - waves.column(data, "v(xafe.fb)")
     we_current = waves.column(data, "i(vam)")
     after = (time >= wen) & (time <= wen + KICK_SPAN)
+    opened = (time >= rdy) & (time <= rdy + RDY_SPAN)
     return {
         "t_we_us": (wen - RELEASE) * 1e6,
         "t_rdy_us": (rdy - RELEASE) * 1e6,
@@ -124,6 +145,7 @@ def review(data, vdd):
         "we_min_na": float(np.min(we_current[after])) * 1e9,
         "we_max_na": float(np.max(we_current[after])) * 1e9,
         "we_final_na": final(time, we_current, stop) * 1e9,
+        "we_rdy_step_na": rdy_step(time, we_current, rdy) * 1e9,
     }
 
 
@@ -151,8 +173,10 @@ def measure(folder, names, with_review=False):
               f"V_WE {state['vwe_err_mv']:+.3f} mV off at WEN; at RDY the Rs current is "
               f"{state['rs_err_na']:+.1f} nA and Cf {state['cf_err_mv']:+.3f} mV off their final values; "
               f"WE current {state['we_min_na']:.0f} to {state['we_max_na']:.0f} nA in the first "
-              f"{KICK_SPAN * 1e6:.0f} us after WEN (settles at {state['we_final_na']:.0f} nA)")
-        for key in ("vwe_err_mv", "rs_err_na", "cf_err_mv"):
+              f"{KICK_SPAN * 1e6:.0f} us after WEN (settles at {state['we_final_na']:.0f} nA); "
+              f"its {RDY_MEAN * 1e6:.0f} us mean moves by up to {state['we_rdy_step_na']:.2f} nA in the "
+              f"{RDY_SPAN * 1e6:.0f} us after RDY")
+        for key in ("vwe_err_mv", "rs_err_na", "cf_err_mv", "we_rdy_step_na"):
             figures[key] = max(figures.get(key, 0.0), abs(state[key]))
         kick = max(abs(state["we_min_na"]), abs(state["we_max_na"]))
         figures["we_peak_na"] = max(figures.get("we_peak_na", 0.0), kick)

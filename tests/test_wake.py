@@ -153,3 +153,17 @@ def test_deck_of_one_polarity():
 def test_deck_fails_on_a_changed_template():
     with pytest.raises(waves.MeasureError):
         wake.deck("title\n.include ip/afe.spice\n", "/h", "/n", ROOT, "pos", 1.2e-6)
+
+
+def test_rdy_step_reads_a_step_through_the_ripple():
+    time = np.arange(0, 60e-6, 1e-9)
+    ripple = 20e-9 * np.sin(2 * np.pi * 1e6 * time)
+    current = 1.2e-6 + ripple + np.where(time > 43e-6, 5e-9, 0.0)
+    assert wake.rdy_step(time, current, 40e-6) == pytest.approx(5e-9, abs=0.3e-9)
+    assert wake.rdy_step(time, current - 2 * np.where(time > 43e-6, 5e-9, 0.0), 40e-6) == pytest.approx(5e-9, abs=0.3e-9)
+
+
+def test_rdy_step_needs_ten_us_after_rdy():
+    time = np.arange(0, 45e-6, 1e-9)
+    with pytest.raises(waves.MeasureError, match="within 10 us"):
+        wake.rdy_step(time, np.full(time.size, 1e-6), 40e-6)
