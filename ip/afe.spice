@@ -46,13 +46,6 @@ XRsw CE sw VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ about 100 kohm, clears C
 XMswn sw RDY3B FB VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ on-resistance a few kohm, small against XRsw
 XMswp sw RDY3 FB AVDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ passes the upper CE range
 
-* op1 source boost, on until WEN
-* A second copy of op1's output source lets CE lift RE, WE and the wiring out of
-* the float at +1.2 uA before WEN, when op1's own source leaves only 0.7 uA at tt.
-* It turns off at WEN, while the Cf switch still holds Cf at zero.
-XMbst bst IB1 AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=30 l=4 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ same as op1's XMsource, doubles the source current
-XMbsw CE EN3 bst AVDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch, off from WEN
-
 * wire loads
 Cw_ce CE VSS 200f
 Cw_re RE VSS 200f

@@ -22,8 +22,11 @@ XMdrive OUT first VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=4 ad=3.48 as=3.48 
 XMsource OUT IB AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ puts the pole at G, loaded by four Ms units, well above the WE crossover
 
 * compensation
-XRzero first zero VSS sky130_fd_pr__res_high_po w=0.35 l=120 $ about 120 kohm, a left-half-plane zero near 600 kHz
-XCc zero OUT sky130_fd_pr__cap_mim_m3_1 w=33 l=33 $ 2.2 pF
+* Cc is as small as the margin at the largest Ms current allows (56 degrees at
+* ff), because at the smallest Ms current the WE loop crosses near the Rs zero
+* and its speed sets how much of the cell current step at WEN lands on Cdl.
+XRzero first zero VSS sky130_fd_pr__res_high_po w=0.35 l=200 $ about 200 kohm, left-half-plane zero near 1 MHz, lead at the high-gm crossover
+XCc zero OUT sky130_fd_pr__cap_mim_m3_1 w=23 l=23 $ 1.1 pF
 
 * parking
 * While parked XMdrive is a diode on XMsource's current, so G, the first-stage

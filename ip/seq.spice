@@ -37,10 +37,11 @@ XMPW2 WEN WB DVDD DVDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58
 XMNW2 WEN WB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same reason
 
 * RDY timer from WEN
-* RDY opens op1's Cf switch and the ring filter bypasses. It must come after
-* the float charge has returned through WE, which takes up to about 60 us at
-* +1.2 uA, and it also keeps t_rdy above 4 t_we + 2 R_sw Cf. Twenty-one unit
-* legs on eight capacitor units make the gap 13 to 14 t_we.
+* RDY opens op1's Cf switch and the ring filter bypasses. It comes just after
+* the WE loop has taken the cell current step at WEN and the charge that
+* reached Cdl meanwhile has mostly returned through Rs (about two Rs Cdl), but
+* well before the wake figure. Twenty-one unit legs on three capacitor units
+* put it about 23 us after WEN at tt.
 XRR1 WEN TR1 VSS sky130_fd_pr__res_high_po w=0.35 l=300 $ unit leg
 XRR2 TR1 TR2 VSS sky130_fd_pr__res_high_po w=0.35 l=300 $ unit leg
 XRR3 TR2 TR3 VSS sky130_fd_pr__res_high_po w=0.35 l=300 $ unit leg
@@ -65,12 +66,7 @@ XRR21 TR20 TR VSS sky130_fd_pr__res_high_po w=0.35 l=300 $ unit leg
 XMCR1 DVDD TR DVDD DVDD sky130_fd_pr__pfet_01v8_lvt w=20 l=16.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ unit capacitor
 XMCR2 DVDD TR DVDD DVDD sky130_fd_pr__pfet_01v8_lvt w=20 l=16.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ unit capacitor
 XMCR3 DVDD TR DVDD DVDD sky130_fd_pr__pfet_01v8_lvt w=20 l=16.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ unit capacitor
-XMCR4 DVDD TR DVDD DVDD sky130_fd_pr__pfet_01v8_lvt w=20 l=16.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ unit capacitor
-XMCR5 DVDD TR DVDD DVDD sky130_fd_pr__pfet_01v8_lvt w=20 l=16.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ unit capacitor
-XMCR6 DVDD TR DVDD DVDD sky130_fd_pr__pfet_01v8_lvt w=20 l=16.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ unit capacitor
-XMCR7 DVDD TR DVDD DVDD sky130_fd_pr__pfet_01v8_lvt w=20 l=16.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ unit capacitor
-XMCR8 DVDD TR DVDD DVDD sky130_fd_pr__pfet_01v8_lvt w=20 l=16.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ unit capacitor
-XMCLR TR PD VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four times XMCLW for four times the capacitor
+XMCLR TR PD VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide, empties the larger RDY capacitor as fast as XMCLW empties its own
 
 * RDY trip stage, as WEN's
 XMPR1 RB TR DVDD DVDD sky130_fd_pr__pfet_01v8 w=1.26 l=4 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ same as XMPW1

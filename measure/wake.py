@@ -28,6 +28,11 @@ KICK_SPAN = 2e-6
 RDY_SPAN = 10e-6
 RDY_MEAN = 2e-6
 
+# V_WE is read just before WEN, and the state at RDY is the mean over the
+# microsecond before it, both clear of the switching edges.
+BEFORE_WEN = 0.1e-6
+BEFORE_RDY = 1e-6
+
 RS = 10e3
 
 POLARITIES = {"pos": 1.2e-6, "neg": -1.2e-6}
@@ -139,9 +144,9 @@ def review(data, vdd):
     return {
         "t_we_us": (wen - RELEASE) * 1e6,
         "t_rdy_us": (rdy - RELEASE) * 1e6,
-        "vwe_err_mv": (np.interp(wen, time, vwe) - final(time, vwe, stop)) * 1e3,
-        "rs_err_na": (np.interp(rdy, time, rs_current) - final(time, rs_current, stop)) * 1e9,
-        "cf_err_mv": (np.interp(rdy, time, cf_voltage) - final(time, cf_voltage, stop)) * 1e3,
+        "vwe_err_mv": (np.interp(wen - BEFORE_WEN, time, vwe) - final(time, vwe, stop)) * 1e3,
+        "rs_err_na": (window_mean(time, rs_current, rdy - BEFORE_RDY, rdy) - final(time, rs_current, stop)) * 1e9,
+        "cf_err_mv": (window_mean(time, cf_voltage, rdy - BEFORE_RDY, rdy) - final(time, cf_voltage, stop)) * 1e3,
         "we_min_na": float(np.min(we_current[after])) * 1e9,
         "we_max_na": float(np.max(we_current[after])) * 1e9,
         "we_final_na": final(time, we_current, stop) * 1e9,

@@ -106,7 +106,8 @@ def test_review_of_the_sequence(tmp_path):
     value, settled, state = wake.measure_file(str(tmp_path / "wake_pos.txt"), 1.8, with_review=True)
     assert state["t_we_us"] == pytest.approx(4.0, abs=0.01)
     assert state["t_rdy_us"] == pytest.approx(35.0, abs=0.01)
-    assert state["rs_err_na"] == pytest.approx(50 * math.exp(-3.5), rel=0.01)
+    # mean over the microsecond before RDY of 50 nA exp(-t / 10 us)
+    assert state["rs_err_na"] == pytest.approx(50 * 10 * (math.exp(-3.4) - math.exp(-3.5)), rel=0.01)
     assert state["we_max_na"] == pytest.approx(2000, rel=1e-6)
     assert abs(state["vwe_err_mv"]) < 1e-3
 
