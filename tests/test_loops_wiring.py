@@ -58,3 +58,8 @@ def test_shifters_swapped_are_found():
 def test_afe_without_subckt_fails():
     with pytest.raises(ValueError):
         afe_devices("* nothing here\n")
+
+
+def test_device_removed_from_afe_is_found():
+    loops = read("bench", "loops.sp") + "\nXMbst bst IB1 AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=30 l=4\n"
+    assert differences(read("ip", "afe.spice"), loops, BREAKS, "loops.sp") == ["XMBST of loops.sp is not in afe"]

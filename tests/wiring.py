@@ -45,7 +45,8 @@ def bench_devices(text):
 
 
 def differences(afe_text, bench_text, renames, bench_name):
-    """Every element of afe that the bench lacks or wires otherwise.
+    """Every element of afe that the bench lacks or wires otherwise, and every
+    instance or wire load of the bench that afe no longer has.
 
     renames maps (element, afe node) to the bench's node, for loop breaks,
     ammeters and probes; afe's VSS is the bench's node 0.
@@ -59,6 +60,9 @@ def differences(afe_text, bench_text, renames, bench_name):
             found.append(f"{name} is missing from {bench_name}")
         elif [word.upper() for word in bench[name]] != want:
             found.append(f"{name}: afe {' '.join(words)} against {bench_name} {' '.join(bench[name])}")
+    for name in bench:
+        if name not in afe and (name.startswith("X") or name.startswith("CW_")):
+            found.append(f"{name} of {bench_name} is not in afe")
     return found
 
 
