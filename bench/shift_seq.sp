@@ -1,8 +1,12 @@
-shift_seq: level shifters and wake timer through one wake and one power-down
+shift_seq: level shifters and wake timer through one wake, three PD pulses and one power-down
 * SPDX-License-Identifier: Apache-2.0
 .include ip/afe.spice
 .param rwe = {1/3}
-.param tfall = 2u trise = 96u
+.param tfall = 2u
+.param tglitch = 96u tspace = 80u
+.param width1 = 20n width2 = 100n width3 = 1u
+.param trise = {tglitch + 3*tspace}
+.csparam tstop = {trise + 2u}
 
 * supplies
 VAVDD AVDD 0 {avdd}
@@ -12,7 +16,16 @@ VDVDD DVDD 0 {vdd}
 .include bench/cell.inc
 
 * power-down, released at tfall and asserted again at trise, 5 ns edges
-VPD pd_drive 0 PWL(0 {vdd} {tfall} {vdd} {tfall + 5n} 0 {trise} 0 {trise + 5n} {vdd})
+* Between them, once RDY is high, three PD pulses start at tglitch and every
+* tspace after it. Each width runs from the start of its rising edge to the
+* start of its falling edge, so it is also the width at DVDD / 2. tspace must
+* leave room for RDY up to 70 us after a pulse ends.
+.param tpulse1 = {tglitch} tpulse2 = {tglitch + tspace} tpulse3 = {tglitch + 2*tspace}
+VPD pd_drive 0 PWL(0 {vdd} {tfall} {vdd} {tfall + 5n} 0
++ {tpulse1} 0 {tpulse1 + 5n} {vdd} {tpulse1 + width1} {vdd} {tpulse1 + width1 + 5n} 0
++ {tpulse2} 0 {tpulse2 + 5n} {vdd} {tpulse2 + width2} {vdd} {tpulse2 + width2 + 5n} 0
++ {tpulse3} 0 {tpulse3 + 5n} {vdd} {tpulse3 + width3} {vdd} {tpulse3 + width3 + 5n} 0
++ {trise} 0 {trise + 5n} {vdd})
 
 * cell potential input at V_WE, no cell current once the loops close
 VVIN vin_drive 0 {rwe*avdd}
@@ -45,7 +58,7 @@ set wr_vecnames
 set numdgt=9
 save PD xafe.en xafe.wen xafe.rdy xafe.pd3 xafe.pd3b xafe.en3 xafe.en3b xafe.rdy3 xafe.rdy3b xafe.vwe vrsw#branch vcfb#branch
 * The first microsecond settles the start from uic and is not recorded.
-tran 10n 98u 1u uic
+tran 10n $&tstop 1u uic
 wrdata shift_seq.txt v(PD) v(xafe.en) v(xafe.wen) v(xafe.rdy) v(xafe.pd3) v(xafe.pd3b) v(xafe.en3) v(xafe.en3b)
 + v(xafe.rdy3) v(xafe.rdy3b) v(xafe.vwe) i(vrsw) i(vcfb)
 .endc

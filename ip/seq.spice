@@ -1,11 +1,41 @@
-* wake timer: WEN some us after PD falls, RDY a second delay after WEN, both cleared at once by PD
+* wake timer: WEN some us after PD falls, RDY a second delay after WEN, both cleared by any PD pulse
 * SPDX-License-Identifier: Apache-2.0
 .subckt seq PD EN WEN RDY DVDD VSS
 *.PININFO PD:I EN:O WEN:O RDY:O DVDD:B VSS:B
 
+* clear latch
+* A PD pulse shorter than the clamps need would leave part of the charge on the
+* timer capacitors, so the timers would restart part way or not fall at all
+* while PD3 has cut the bias. PD sets CLR, and CLR holds the clamps on and EN
+* low until PD has fallen and CLR has been high for one unit leg on one unit
+* capacitor (0.4 us at tt), then lets go. The hold runs while PD is high, so
+* a power-down longer than the hold releases as PD falls and t_we is unchanged.
+XMPA1 CLR_TOP PD DVDD DVDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ in series with XMPA2 or XMPA3, wide for the stack, L for leakage
+XMPA2 CLRB CLR CLR_TOP DVDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as XMPA1
+XMPA3 CLRB HELDB CLR_TOP DVDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as XMPA1
+XMNA1 CLRB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width, L for leakage
+XMNA2 CLRB CLR CLR_MID VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, so the latch trips high on CLR
+XMNA3 CLR_MID HELDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as XMNA2
+XMPC CLR CLRB DVDD DVDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives both clamps in about a ns, L for leakage
+XMNC CLR CLRB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same reason
+
+* hold timer of the latch
+* The hold starts from an inverter that trips low on CLR, well below the
+* latch's own trip point, so the hold ends any state with CLR part way up.
+* Without that the latch has a DC solution with CLR near 0.8 V and PD low,
+* which the solver finds from the awake benches' nodesets.
+XMPG HOLD_GATE CLR DVDD DVDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak against XMNG for the low trip point
+XMNG HOLD_GATE CLR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ strong, L for leakage
+XMPH HOLD_TOP HOLD_GATE DVDD DVDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, small against the leg
+XRH HOLD_TOP HOLD VSS sky130_fd_pr__res_high_po w=0.35 l=300 $ unit leg
+XMCH DVDD HOLD DVDD DVDD sky130_fd_pr__pfet_01v8_lvt w=20 l=16.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ unit capacitor
+XMNH HOLD HOLD_GATE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ empties the hold within tens of ns after release
+XMPT HELDB HOLD DVDD DVDD sky130_fd_pr__pfet_01v8 w=1.26 l=4 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ trip stage as the timers', near a third of DVDD, long L for the slow ramp
+XMNT HELDB HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same length as XMPT
+
 * ring enable and the supply of the WEN timer
-XMPE EN PD DVDD DVDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ L=0.5 cuts off-state leakage at ff, 85 C tenfold against minimum L
-XMNE EN PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same reason
+XMPE EN CLR DVDD DVDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ L=0.5 cuts off-state leakage at ff, 85 C tenfold against minimum L
+XMNE EN CLR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same reason
 
 * WEN timer from EN
 * WEN must wait until V_WE is within 0.5 mV of its final value. While WE floats,
@@ -25,7 +55,7 @@ XRW6 TW5 TW VSS sky130_fd_pr__res_high_po w=0.35 l=300 $ unit leg
 * (the ratio of settling time to leg delay spreads by 1.5 against 1.9).
 XMCW1 DVDD TW DVDD DVDD sky130_fd_pr__pfet_01v8_lvt w=20 l=16.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ unit capacitor, about 2.8 pF
 XMCW2 DVDD TW DVDD DVDD sky130_fd_pr__pfet_01v8_lvt w=20 l=16.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ unit capacitor
-XMCLW TW PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ empties the capacitor within 100 ns of PD
+XMCLW TW CLR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ empties the capacitor within 100 ns of CLR
 
 * WEN trip stage
 * The inverter trips near 0.6 V, a third of DVDD, because the PMOS threshold is
@@ -70,7 +100,7 @@ XMCR5 DVDD TR DVDD DVDD sky130_fd_pr__pfet_01v8_lvt w=20 l=16.5 ad=5.8 as=5.8 pd
 XMCR6 DVDD TR DVDD DVDD sky130_fd_pr__pfet_01v8_lvt w=20 l=16.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ unit capacitor
 XMCR7 DVDD TR DVDD DVDD sky130_fd_pr__pfet_01v8_lvt w=20 l=16.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ unit capacitor
 XMCR8 DVDD TR DVDD DVDD sky130_fd_pr__pfet_01v8_lvt w=20 l=16.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ unit capacitor
-XMCLR TR PD VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four times XMCLW for four times the capacitor
+XMCLR TR CLR VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four times XMCLW for four times the capacitor
 
 * RDY trip stage, as WEN's
 XMPR1 RB TR DVDD DVDD sky130_fd_pr__pfet_01v8 w=1.26 l=4 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ same as XMPW1

@@ -15,9 +15,13 @@ VDD, AVDD = 1.8, 3.3
 COLUMNS = ["v(pd)", "v(xafe.en)", "v(xafe.wen)", "v(xafe.rdy)", "v(xafe.pd3)", "v(xafe.pd3b)",
            "v(xafe.en3)", "v(xafe.en3b)", "v(xafe.rdy3)", "v(xafe.rdy3b)", "v(xafe.vwe)", "i(vrsw)", "i(vcfb)"]
 EDGE = 2e-9
-PD_FALL, PD_RISE = 2e-6, 36e-6
+PD_FALL, PD_RISE = 2e-6, 96e-6
 VWE = 1.1
 TAU = 0.3e-6
+
+# PD pulses after the wake, each clearing both timers: start, width, and the
+# times WEN and RDY take to rise again after the pulse ends
+PULSES = [(30e-6, 20e-9, 3.4e-6, 22.4e-6), (60e-6, 1e-6, 3.1e-6, 22.1e-6)]
 
 
 def ramp(time, steps, low, high):
@@ -31,15 +35,19 @@ def ramp(time, steps, low, high):
 
 
 def record(t_we=3e-6, t_rdy=22e-6, delays=None, pd3_inverted=False, rdy_rises=True, wen_again=None,
-           rdy_clear=30e-9, tau=TAU, drift=0.0):
-    """PD falls at 2 us and rises at 36 us; each shifter output moves its delay after its input's edge.
+           rdy_clear=30e-9, tau=TAU, drift=0.0, pulses=PULSES, pd3_still=(), wen_held=(), rdy_held=()):
+    """PD falls at 2 us, pulses, and rises at 96 us; each shifter output moves its delay after its input's edge.
 
     delays maps (output, input edge) to the delay; the default is 3 ns everywhere.
-    V_WE rises from 0 with time constant tau after PD falls, plus drift in V/s.
-    The R_sw copy carries 0.5 uA (200 kohm) and the Cf copy 1 uA (20 pF).
+    Each pulse (start, width, WEN again, RDY again) takes WEN and RDY down 30 ns
+    after it starts and up again those times after it ends, except for the
+    pulse indices in wen_held and rdy_held, and PD3 follows PD except in the
+    pulses of pd3_still. V_WE rises from 0 with time constant tau after PD
+    falls, plus drift in V/s, and is not disturbed by the pulses. The R_sw copy
+    carries 0.5 uA (200 kohm) and the Cf copy 1 uA (20 pF).
     """
     delays = delays or {}
-    time = np.arange(1e-6, 38e-6, 1e-9)
+    time = np.arange(1e-6, 98e-6, 1e-9)
     wen_rise, rdy_rise = PD_FALL + t_we, PD_FALL + t_rdy
     wen_fall, rdy_fall = PD_RISE + 30e-9, PD_RISE + rdy_clear
 
@@ -48,29 +56,45 @@ def record(t_we=3e-6, t_rdy=22e-6, delays=None, pd3_inverted=False, rdy_rises=Tr
 
     # crossings of a level lie EDGE / 2 after its edge starts
     half = EDGE / 2
-    wen = [False, (wen_rise - half, True), (wen_fall - half, False)]
+    pd = [True, (PD_FALL - half, False)]
+    pd3 = [(PD_FALL, "fall")]
+    wen_pulses, rdy_pulses = [], []
+    for index, (start, width, wen_back, rdy_back) in enumerate(pulses):
+        pd += [(start - half, True), (start + width - half, False)]
+        if index not in pd3_still:
+            pd3 += [(start, "rise"), (start + width, "fall")]
+        if index not in wen_held:
+            wen_pulses += [(start + 30e-9 - half, False), (start + width + wen_back - half, True)]
+        if index not in rdy_held:
+            rdy_pulses += [(start + 30e-9 - half, False), (start + width + rdy_back - half, True)]
+    pd += [(PD_RISE - half, True)]
+    pd3 += [(PD_RISE, "rise")]
+
+    wen = [False, (wen_rise - half, True)] + wen_pulses + [(wen_fall - half, False)]
     if wen_again is not None:
         wen[2:2] = [(wen_again - half, False), (wen_again + 100e-9 - half, True)]
+    rdy = [False] + ([(rdy_rise - half, True)] + rdy_pulses + [(rdy_fall - half, False)] if rdy_rises else [])
     columns = {
-        "v(pd)": ramp(time, [True, (PD_FALL - half, False), (PD_RISE - half, True)], 0, VDD),
-        "v(xafe.en)": ramp(time, [False, (PD_FALL + 1e-9 - half, True), (PD_RISE + 1e-9 - half, False)], 0, VDD),
+        "v(pd)": ramp(time, pd, 0, VDD),
+        "v(xafe.en)": ramp(time, [False] + [(at + 1e-9, not up) for at, up in pd[1:]], 0, VDD),
         "v(xafe.wen)": ramp(time, wen, 0, VDD),
-        "v(xafe.rdy)": ramp(time, [False] + ([(rdy_rise - half, True), (rdy_fall - half, False)] if rdy_rises else []), 0, VDD),
+        "v(xafe.rdy)": ramp(time, rdy, 0, VDD),
     }
-    edges = {"pd3": (PD_FALL, PD_RISE, True), "en3": (wen_rise, wen_fall, False), "rdy3": (rdy_rise, rdy_fall, False)}
-    for name, (first, second, starts_high) in edges.items():
+
+    def events(steps):
+        return [(at + half, "rise" if up else "fall") for at, up in steps[1:]]
+
+    edges = {"pd3": pd3, "en3": events(wen), "rdy3": events(rdy)}
+    for name, changes in edges.items():
         if name == "rdy3" and not rdy_rises:
             columns["v(xafe.rdy3)"], columns["v(xafe.rdy3b)"] = ramp(time, [False], 0, AVDD), ramp(time, [True], 0, AVDD)
             continue
-        inverse = f"{name}b"
-        plain = [starts_high, (first + late(name, "fall" if starts_high else "rise") - half, not starts_high),
-                 (second + late(name, "rise" if starts_high else "fall") - half, starts_high)]
-        bar = [not starts_high, (first + late(inverse, "fall" if starts_high else "rise") - half, starts_high),
-               (second + late(inverse, "rise" if starts_high else "fall") - half, not starts_high)]
+        plain = [changes[0][1] == "fall"] + [(at + late(name, edge) - half, edge == "rise") for at, edge in changes]
+        bar = [changes[0][1] != "fall"] + [(at + late(f"{name}b", edge) - half, edge != "rise") for at, edge in changes]
         if name == "pd3" and pd3_inverted:
             plain, bar = bar, plain
         columns[f"v(xafe.{name})"] = ramp(time, plain, 0, AVDD)
-        columns[f"v(xafe.{inverse})"] = ramp(time, bar, 0, AVDD)
+        columns[f"v(xafe.{name}b)"] = ramp(time, bar, 0, AVDD)
 
     awake = time >= PD_FALL
     vwe = np.where(awake, VWE * (1 - np.exp(-(time - PD_FALL) / tau)), 0.0)
@@ -93,6 +117,12 @@ def whole(time, columns):
     return columns | {"time": time}
 
 
+def delays_of(time, columns):
+    waves_read = whole(time, columns)
+    spans = shift_seq.edge_spans(waves_read, shift_seq.sequence(waves_read, VDD))
+    return shift_seq.shifter_delays(waves_read, VDD, AVDD, spans)
+
+
 @pytest.fixture
 def supplies(monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
@@ -109,6 +139,8 @@ def test_known_sequence(tmp_path, supplies):
     assert figures["rdy_margin_us"] == pytest.approx(22.0 - 4 * 3.0 - 2 * 4.0, abs=0.01)
     assert figures["t_clear_ns"] == pytest.approx(30.0, abs=0.5)
     assert figures["t_shift_ns"] == pytest.approx(7.0, abs=0.5)
+    assert figures["glitch_breaks"] == 0
+    assert figures["glitch_short"] == 0
 
 
 def test_vwe_settling_of_a_known_exponential(tmp_path, supplies):
@@ -163,7 +195,7 @@ def test_worst_delay_wherever_it_lies(slow):
     # unequal delays on the first and the last output checked, each the worst in turn
     other = ("rdy3", "fall") if slow[0] == "pd3b" else ("pd3", "fall")
     time, columns = record(delays={slow: 9e-9, other: 4e-9})
-    delays = shift_seq.shifter_delays(whole(time, columns), VDD, AVDD)
+    delays = delays_of(time, columns)
     worst = max(delays, key=lambda entry: entry[2])
     assert worst[0] == f"v(xafe.{slow[0]})"
     assert worst[1] == slow[1]
@@ -173,7 +205,7 @@ def test_worst_delay_wherever_it_lies(slow):
 def test_swapped_shifter_outputs_fail():
     time, columns = record(pd3_inverted=True)
     with pytest.raises(waves.MeasureError, match="pd3"):
-        shift_seq.shifter_delays(whole(time, columns), VDD, AVDD)
+        delays_of(time, columns)
 
 
 @pytest.mark.parametrize("output", ["v(xafe.en3)", "v(xafe.rdy3b)"])
@@ -181,7 +213,94 @@ def test_output_short_of_its_rail_fails(output):
     time, columns = record()
     columns[output] = 0.8 * columns[output]
     with pytest.raises(waves.MeasureError, match=output.split(".")[1].rstrip(")")):
-        shift_seq.shifter_delays(whole(time, columns), VDD, AVDD)
+        delays_of(time, columns)
+
+
+def effects(time, columns):
+    waves_read = whole(time, columns)
+    return shift_seq.pulse_effects(waves_read, VDD, AVDD, shift_seq.sequence(waves_read, VDD))
+
+
+def test_pulse_effects_of_a_known_record():
+    first, second = effects(*record())
+    assert first["width"] == pytest.approx(20e-9, abs=0.5e-9)
+    assert second["width"] == pytest.approx(1e-6, abs=0.5e-9)
+    for effect, (_, _, wen_back, rdy_back) in zip((first, second), PULSES):
+        assert effect["pd3"]
+        assert (effect["wen"], effect["rdy"]) == ("fell", "fell")
+        assert effect["wen_again"] == pytest.approx(wen_back, abs=2e-9)
+        assert effect["rdy_again"] == pytest.approx(rdy_back, abs=2e-9)
+        assert shift_seq.judge(effect, 3e-6, 22e-6) == "cleared"
+
+
+def test_pulse_that_leaves_wen_high_breaks_the_rule(tmp_path, supplies):
+    write(tmp_path, *record(wen_held=(0,)))
+    figures = shift_seq.measure(str(tmp_path))
+    assert figures["glitch_breaks"] == 1
+    assert figures["glitch_short"] == 0
+
+
+def test_pulse_that_leaves_rdy_high_breaks_the_rule():
+    verdicts = [shift_seq.judge(effect, 3e-6, 22e-6) for effect in effects(*record(rdy_held=(1,)))]
+    assert verdicts == ["cleared", "uncleared"]
+
+
+def test_pulse_that_misses_pd3_leaves_the_timers_alone():
+    first, _ = effects(*record(pd3_still=(0,), wen_held=(0,), rdy_held=(0,)))
+    assert not first["pd3"]
+    assert (first["wen"], first["rdy"]) == ("held", "held")
+    assert first["wen_again"] is None
+    assert shift_seq.judge(first, 3e-6, 22e-6) == "undisturbed"
+
+
+def test_vwe_error_as_wen_starts_up_again():
+    # V_WE drops 10 mV as the first pulse ends and returns with 1 us
+    time, columns = record()
+    end = PULSES[0][0] + PULSES[0][1]
+    after = time >= end
+    columns["v(xafe.vwe)"] = columns["v(xafe.vwe)"] - np.where(after, 10e-3 * np.exp(-(time - end) / 1e-6), 0.0)
+    first, second = effects(time, columns)
+    # WEN leaves the ground rail 0.8 ns before its mid-point
+    expected = -10e-3 * math.exp(-(PULSES[0][2] - 0.8 * EDGE / 2) / 1e-6)
+    assert first["vwe_error"] == pytest.approx(expected, rel=0.01)
+    assert abs(second["vwe_error"]) < 1e-6
+
+
+@pytest.mark.parametrize("depth", [0.3, 0.7])
+def test_wen_that_dips_part_way_breaks_the_rule(depth):
+    time, columns = record(wen_held=(0,))
+    dip = (time > 30.05e-6) & (time < 30.5e-6)
+    columns["v(xafe.wen)"][dip] = depth * VDD
+    first, _ = effects(time, columns)
+    assert first["wen"] == "dipped"
+    assert (first["wen_again"] is None) == (depth > 0.5)
+    assert shift_seq.judge(first, 3e-6, 22e-6) == "uncleared"
+
+
+@pytest.mark.parametrize("backs", [(1.5e-6, 22.4e-6), (3.4e-6, 11e-6)])
+def test_timer_back_too_soon_is_short(backs):
+    # half the wake's WEN or RDY time, as from a timer left half full
+    pulses = [(30e-6, 20e-9) + backs, PULSES[1]]
+    verdicts = [shift_seq.judge(effect, 3e-6, 22e-6) for effect in effects(*record(pulses=pulses))]
+    assert verdicts == ["short", "cleared"]
+
+
+def test_timer_back_within_its_tolerance_is_cleared():
+    pulses = [(30e-6, 20e-9, 2.985e-6, 21.9e-6), PULSES[1]]
+    verdicts = [shift_seq.judge(effect, 3e-6, 22e-6) for effect in effects(*record(pulses=pulses))]
+    assert verdicts == ["cleared", "cleared"]
+
+
+def test_record_without_pulses_fails(tmp_path, supplies):
+    write(tmp_path, *record(pulses=[]))
+    with pytest.raises(waves.MeasureError, match="no PD pulse"):
+        shift_seq.measure(str(tmp_path))
+
+
+def test_sequence_unfinished_before_the_next_pulse_fails():
+    pulses = [(30e-6, 20e-9, 3.4e-6, 40e-6), PULSES[1]]
+    with pytest.raises(waves.MeasureError, match="RDY"):
+        effects(*record(pulses=pulses))
 
 
 def device(path, name):

@@ -205,6 +205,80 @@ module conv_tb;
         #(2.0 * sample.period);
     endtask
 
+    // PD pulses of a few widths while VALID is high, each at a few FS phases.
+    // seq holds EN low for its clear hold (0.4 to 0.52 us from the start of
+    // the pulse), so gated rings restart after that and a start delay.
+    int pulses = 0;
+    int valid_low_before_pulse = 0;
+
+    task automatic run_glitches(input string name, input real fs_khz, input real mhz_p, input real mhz_n,
+                                input logic gate_rings);
+        real widths [3] = '{20.0, 100.0, 1000.0};
+        int  phases [3] = '{BEFORE_FS, AFTER_FS, RANDOM};
+        real hold, start_p, start_n;
+
+        pd = 1'b1;
+        fs_on = 1'b0;
+        ring_p_on = 1'b0;
+        ring_n_on = 1'b0;
+        #(2000.0);
+
+        gated = gate_rings;
+        sample.period = 1.0e6 / fs_khz;
+        sample.phase = uniform(0.0, 100.0);
+        set_ring(1'b1, mhz_p, 0.005, uniform(0.0, 1000.0 / mhz_p));
+        set_ring(1'b0, mhz_n, 0.005, uniform(0.0, 1000.0 / mhz_n));
+        $display("%s: FS %0.3f kHz, rings %0.3f and %0.3f MHz, %s rings, PD pulses of 20, 100 and 1000 ns",
+                 name, fs_khz, mhz_p, mhz_n, gate_rings ? "gated" : "free");
+        fs_on = 1'b1;
+        ring_p_on = 1'b1;
+        ring_n_on = 1'b1;
+        #(uniform(0.0, sample.period));
+        pd = 1'b0;
+
+        foreach (phases[phase])
+            foreach (widths[width]) begin
+                // long enough for VALID in both copies, the blanked one included
+                #((8 + pick(3)) * sample.period);
+                if (valid !== 1'b1 || blanked_valid !== 1'b1) begin
+                    valid_low_before_pulse++;
+                    $display("%t: VALID is not high before a %0.0f ns pulse", $realtime, widths[width]);
+                end
+
+                wait_phase(phases[phase]);
+                pd = 1'b1;
+                if (gate_rings) begin
+                    ring_p_on = 1'b0;
+                    ring_n_on = 1'b0;
+                end
+                #(widths[width]);
+                pd = 1'b0;
+                pulses++;
+
+                if (gate_rings) begin
+                    hold = uniform(400.0, 520.0) - widths[width];
+                    if (hold < 0.0)
+                        hold = 0.0;
+                    start_p = hold + uniform(0.0, 2000.0);
+                    start_n = hold + uniform(0.0, 2000.0);
+                    fork
+                        begin #(start_p); ring_p_on = 1'b1; end
+                        begin #(start_n); ring_n_on = 1'b1; end
+                    join
+                end
+            end
+
+        #(10 * sample.period);
+        if (valid !== 1'b1 || blanked_valid !== 1'b1) begin
+            valid_low_before_pulse++;
+            $display("%t: VALID is not high after the last pulse", $realtime);
+        end
+        pd = 1'b1;
+        ring_p_on = 1'b0;
+        ring_n_on = 1'b0;
+        #(2.0 * sample.period);
+    endtask
+
     initial begin
         // PD rises out of its power-up X, because an asynchronous reset in RTL
         // acts on the edge and a level held from time zero would reset nothing
@@ -242,9 +316,16 @@ module conv_tb;
         run_late("late P", 20.0, 1.0, 9.1, 1'b1, 60000.0, 160000.0, 4);
         run_late("late N at 1 kHz", 1.0, 9.1, 1.0, 1'b0, 100000.0, 100000.0, 1);
 
+        // PD pulses while VALID is high
+        run_glitches("PD pulses", 20.0, 7.2, 4.12, 1'b1);
+        run_glitches("PD pulses", 20.0, 9.1, 1.0, 1'b1);
+        run_glitches("PD pulses", 20.0, 12.0, 11.5, 1'b0);
+
         model.report("conv");
         blanked_model.report($sformatf("conv with BLANKING %0d", BLANKING));
-        $display("failures = %0d", model.failures() + blanked_model.failures());
+        $display("PD pulses while VALID was high: %0d, VALID low before a pulse or after the last: %0d",
+                 pulses, valid_low_before_pulse);
+        $display("failures = %0d", model.failures() + blanked_model.failures() + valid_low_before_pulse);
         $finish;
     end
 

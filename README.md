@@ -88,7 +88,7 @@ The project needs the sign-off command `signoff`, which is installed on the mach
 | steer | AVDD | EI_ref into WE, Ms and its cascoded copies, ring currents k(EI_ref +- I_cell) |
 | ring, cco | DVDD | two current-starved five-stage rings with RC-filtered bias and full-swing buffers, the drawn core |
 | lvlshift | DVDD to AVDD | PD, WEN and RDY to AVDD, no static current |
-| seq | DVDD | ring enable and the wake timer: WEN a few us after PD falls, RDY from a second RC started at WEN |
+| seq | DVDD | ring enable and the wake timer: WEN a few us after PD falls, RDY from a second RC started at WEN, both emptied after any PD pulse by a clear latch that holds for at least 0.4 us |
 
 V_WE is AVDD / 3, so V_in must be driven as AVDD / 3 - V_cell, where only the first term tracks AVDD. OP1's input range at ss, 3.0 V, 0 C is 0.034 to 2.044 V (bench/op1_icmr.sp), which holds RE from V_WE - 0.8 V to V_WE + 0.7 V with 116 mV to spare at the bottom and 294 mV at the top.
 
@@ -109,7 +109,7 @@ code_err_lsb = 0
 
 Window 6 holds the step from +1.0 to -1.0 uA.
 
-The run time of one run of each testbench in CI is in doc/results.md. The testbenches added with the drawn core took, single thread: core 39 to 45 s a corner (CI), shift_seq 8 to 11 s and steer_rout 6 s a crossing or corner, and the ring-locking study ring_lock 790 s at tt (both outside CI). The model testbench prints the CPU time of its ngspice runs (cpu_s): 237.6, 232.3 and 221.2 s at tt, ss and ff in the CI run, within the 5 CPU-minute budget, with up to two ngspice runs at a time. The logic testbench takes about 100 s and the flow script about 3 minutes of CPU on 2 cores. The whole of `bash .ci/run` took 30 minutes (1790 s) on 8 cores, and its longest runs were wake and transfer.
+The run time of one run of each testbench in CI is in doc/results.md. The testbenches added with the drawn core took, single thread: core 39 to 45 s a corner (CI), steer_rout 6 s a crossing or corner, and the ring-locking study ring_lock 790 s at tt (both outside CI). shift_seq, which runs one wake, three PD pulses and one power-down (338 us), takes 3.5 to 4 minutes a corner on one core. The model testbench prints the CPU time of its ngspice runs (cpu_s): 237.6, 232.3 and 221.2 s at tt, ss and ff in the CI run, within the 5 CPU-minute budget, with up to two ngspice runs at a time. The logic testbench takes about 100 s and the flow script about 3 minutes of CPU on 2 cores. The whole of `bash .ci/run` took 30 minutes (1790 s) on 8 cores, and its longest runs were wake and transfer.
 
 ## Notes
 
