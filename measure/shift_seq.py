@@ -341,7 +341,6 @@ def measure(folder):
         "t_gap_us": (t_rdy - t_we) * 1e6,
         "t_seq_us": t_rdy * 1e6,
         "rc_sw_us": rc_sw * 1e6,
-        "rdy_margin_us": (t_rdy - 4 * t_we - 2 * rc_sw) * 1e6,
         "vwe_err_mv": abs(vwe["error"]) * 1e3,
         "vwe_settle_us": vwe["settled"] * 1e6,
         "we_margin_us": (t_we - vwe["settled"]) * 1e6,

@@ -136,7 +136,6 @@ def test_known_sequence(tmp_path, supplies):
     assert figures["t_gap_us"] == pytest.approx(19.0, abs=2e-3)
     assert figures["t_seq_us"] == pytest.approx(22.0, abs=2e-3)
     assert figures["rc_sw_us"] == pytest.approx(4.0, rel=1e-6)
-    assert figures["rdy_margin_us"] == pytest.approx(22.0 - 4 * 3.0 - 2 * 4.0, abs=0.01)
     assert figures["t_clear_ns"] == pytest.approx(30.0, abs=0.5)
     assert figures["t_shift_ns"] == pytest.approx(7.0, abs=0.5)
     assert figures["glitch_breaks"] == 0
