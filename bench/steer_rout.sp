@@ -38,8 +38,14 @@ XRf4 rf3 rf4 0 sky130_fd_pr__res_high_po w=0.35 l=1100
 XRf5 rf4 FB 0 sky130_fd_pr__res_high_po w=0.35 l=1100
 XCf CE FB sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 XRsw CE sw 0 sky130_fd_pr__res_high_po w=0.35 l=100
-XMswn sw RDY3B FB 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMswp sw RDY3 FB AVDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMswn sw rdy3b_slow FB 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMswp sw rdy3_slow FB AVDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRgn RDY3B rdy3b_slow 0 sky130_fd_pr__res_high_po w=0.35 l=30
+XCgn rdy3b_slow 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+XRgp RDY3 rdy3_slow 0 sky130_fd_pr__res_high_po w=0.35 l=30
+XCgp rdy3_slow 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+XMdumn FB rdy3_slow FB 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.8 l=0.5 ad=0.232 as=0.232 pd=2.18 ps=2.18
+XMdump FB rdy3b_slow FB AVDD sky130_fd_pr__pfet_g5v0d10v5 w=0.8 l=0.5 ad=0.232 as=0.232 pd=2.18 ps=2.18
 XMbst bst IB1 AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=30 l=4 ad=8.7 as=8.7 pd=60.58 ps=60.58
 XMbsw CE EN3 bst AVDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Cw_ce CE 0 200f

@@ -43,8 +43,24 @@ XCf CE FB sky130_fd_pr__cap_mim_m3_1 w=100 l=100 $ 20 pF
 * float charge returns through Rs Cdl alone. Opening the switch then changes
 * nothing, because Cf already holds that value.
 XRsw CE sw VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ about 100 kohm, clears Cf in about 2 us, a resistor so the switch edges stay gentle
-XMswn sw RDY3B FB VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ on-resistance a few kohm, small against XRsw
-XMswp sw RDY3 FB AVDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ passes the upper CE range
+XMswn sw rdy3b_slow FB VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ on-resistance a few kohm, small against XRsw
+XMswp sw rdy3_slow FB AVDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ passes the upper CE range
+
+* switch charge
+* Whatever charge the switch leaves on FB stays on Cf, where 1 fC moves CE by
+* 50 uV and drives about 5 nA into Cdl. Dummies on FB, driven by the opposite
+* phase, take that charge back. The gates see RC edges of about 30 ns, slow
+* against the switch's own channel, so nearly all of its charge goes to FB and
+* the dummies are 0.8 of the switch rather than half. Much slower edges are
+* worse. A switch that opens over a microsecond drains part of its charge
+* through XRsw while the dummies take theirs from Cf a little later, and the WE
+* current's 2 us mean moves by about 2 nA.
+XRgn RDY3B rdy3b_slow VSS sky130_fd_pr__res_high_po w=0.35 l=30 $ about 30 kohm into 1 pF, edges of about 30 ns
+XCgn rdy3b_slow VSS sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF
+XRgp RDY3 rdy3_slow VSS sky130_fd_pr__res_high_po w=0.35 l=30 $ same as XRgn
+XCgp rdy3_slow VSS sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ same as XCgn
+XMdumn FB rdy3_slow FB VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.8 l=0.5 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ 0.8 of XMswn cancels its charge at tt, ss and ff with FB at V_WE
+XMdump FB rdy3b_slow FB AVDD sky130_fd_pr__pfet_g5v0d10v5 w=0.8 l=0.5 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ 0.8 of XMswp, sized with XMdumn
 
 * op1 source boost, on until WEN
 * A second copy of op1's output source lets CE lift RE, WE and the wiring out of

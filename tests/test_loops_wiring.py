@@ -39,8 +39,8 @@ def test_longer_switch_resistor_is_found():
 
 
 def test_swapped_switch_gates_are_found():
-    loops = read("bench", "loops.sp").replace("XMswn sw RDY3B FB", "XMswn sw RDY3 FB")
-    loops = loops.replace("XMswp sw RDY3 FB", "XMswp sw RDY3B FB")
+    loops = read("bench", "loops.sp").replace("XMswn sw rdy3b_slow FB", "XMswn sw rdy3_slow FB")
+    loops = loops.replace("XMswp sw rdy3_slow FB", "XMswp sw rdy3b_slow FB")
     found = differences(read("ip", "afe.spice"), loops, BREAKS, "loops.sp")
     assert sorted(line.split(":")[0] for line in found) == ["XMSWN", "XMSWP"]
 

@@ -29,7 +29,7 @@ sndr, peak and model_agree are model figures. The model (model/) fits both rings
 
 The channel wakes in a new sequence: seq raises WEN about 4.5 us after PD falls, once op1 has lifted RE and V_WE has settled, and RDY about 65 us after PD falls. Until WEN op2 is parked with G at its operating point and WE floats; until RDY op1's Cf is shorted through 100 kohm. In signoff sim runs of that sequence the wake-up reads 94.7 us at tt, 99.3 us at ss and 103.8 to 105.4 us at ff, so the wake row is met at tt and ss and missed at ff by a few percent, and the design target of 40 us is not met (doc/failures.md records six attempts). The CI figures of every row are in doc/results.md. Four planted faults (the level shifter, the steer's N mirror, VALID one window early, and VALID without the counter-release gating) are caught by signoff, and a fifth in the drawn core is caught by LVS.
 
-Other runs: each block's shortest testbench at six crossings of the specification's ranges (doc/crossings.md, `make crossings`), the recorded wake-up runs away from rest, from drifted electrodes and over mismatch samples and the WE loop over the Ms current range (`make records`, in the datasheet), the model's long records (`make model-records`, in the datasheet), the ring-locking study (doc/ring_lock.md) and the steer operating point (doc/steer_op.md, schematic, before the core was drawn).
+Other runs: each block's shortest testbench at six crossings of the specification's ranges (doc/crossings.md, `make crossings`), the recorded wake-up runs away from rest, from drifted electrodes and over mismatch samples and the WE loop over the Ms current range (`make records`, in the datasheet), the model's long records (`make model-records`, in the datasheet), the ring-locking study (doc/ring_lock.md), the steer operating point (doc/steer_op.md, schematic, before the core was drawn) and the charge of op1's Cf switch at RDY (`signoff sim bench/cf_switch.toml cf_switch --corner tt --samples 0`).
 
 The curves below are from the same CI run, drawn by doc/plots.py from its run folders at tt.
 
@@ -72,7 +72,7 @@ The project needs the sign-off command `signoff`, which is installed on the mach
 | model/ | the channel model, its figures, the model testbench's driver and the long records |
 | records/ | the configuration and decks of the recorded wake-up runs |
 | layout/ | the klayout.db script that draws cco, and the renderer of its picture |
-| bench/ | ngspice testbenches, the shared cell and pin sources (cell.inc), and design benches (op1_icmr, steer_op, steer_rout, ring_lock, shift_seq, conv_check) |
+| bench/ | ngspice testbenches, the shared cell and pin sources (cell.inc), and design benches (op1_icmr, steer_op, steer_rout, ring_lock, shift_seq, conv_check, and cf_switch with its own configuration) |
 | measure/ | post-processing of the testbenches (edges, settled frequencies, INL, settling, codes, power by block), with tests in tests/ |
 | signoff/ | chan.toml, the locked chan.limits.toml, cco.toml (the drawn core) and pending |
 | crossings/ | the configuration of the crossing runs and the writer of doc/crossings.md |
