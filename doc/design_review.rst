@@ -253,7 +253,7 @@ last column names.
    * - W2
      - The wake testbench drove the cell current from time zero into floating electrodes, took its reference while it still drifted, and judged single periods.
      - makes the wake figure untrue
-     - The cell current starts as PD falls, with a 10 ns edge. Each polarity is its own ngspice run of 360 us, at least three times the figure. The reference is the mean f_d over the last 40 us, refused when its halves differ by more than 0.05%, and f_d is averaged over two periods of the slow ring, placed at the end of its window.
+     - The cell current starts as WEN rises (finding W11), with a 10 ns edge. Each polarity is its own ngspice run of 240 us after release, at least three times the figure. The reference is the mean f_d over the last 40 us, refused when its halves differ by more than 0.05%, and f_d is averaged over two periods of the slow ring, placed at the end of its window.
      - wake, CI. tests/test_wake.py has a drifting reference that gives no value and a run shorter than three times its figure.
    * - W3
      - The EI_ref cascodes turned on while G slewed up from VSS, so WE took about 1 uA for a microsecond.
@@ -269,19 +269,79 @@ last column names.
      - With the divider's 1.2 pF filter, V_WE was still 97 mV short 4 us after release at ss.
      - blocks wake
      - No filter capacitor on V_WE. While WE floats, op2's input pair still couples RE's rise into V_WE, so WEN waits for the slowest of those settlings.
-     - wake prints V_WE's error at WEN, CI. shift_seq prints t_we and t_rdy - t_we.
+     - wake prints V_WE's error just before WEN, CI. shift_seq prints t_we, the time V_WE takes to settle and t_rdy - t_we, and its crossing row t_we_margin holds WEN after that settling.
    * - W6
      - The float charge returned after RDY, which left Cf 4 mV off.
      - blocks wake
-     - RDY's delay starts at WEN from a second RC of the same leg, capacitor and trip stage. With Cf held at zero, opening the switch changes nothing, so RDY needs only to follow the return of the float charge (about 60 us at +1.2 uA, where WE has 0.4 uA to spare) and to meet t_rdy >= 4 t_we + 2 R_sw Cf. The float charge returning at that rate sets the wake near 100 us, so the 40 us target is not met (doc/failures.md).
-     - wake prints the Rs current at RDY, CI. shift_seq prints t_we, t_rdy - t_we and the margin of the rule.
+     - RDY's delay starts at WEN from a second RC of the same leg, capacitor and trip stage. The float charge is gone with finding W11, and RDY is now placed by finding W14.
+     - wake prints the Rs current at RDY, CI. shift_seq prints t_we and t_rdy - t_we.
    * - W7
      - VALID rose on the third FS window whatever the rings did.
      - blocks function
      - conv raises VALID on the first window that starts after both counters have left reset, synchronized into the FS domain, and after a blanking parameter (default 0).
      - logic with late rings, CI. The planted faults tests/faults/conv_valid_early.patch and tests/faults/conv_release_ungated.patch, CI. chan's first-window check follows the same rule, CI.
+   * - W8
+     - INL over 8 mismatch samples reaches 0.95% against 0.26% on the nominal die, while sndr and the datasheet use the nominal fits only.
+     - degrades inl_mc margin, sndr unmeasured on a mismatched die
+     - Not built yet: the device groups that set the spread are to be found and resized, and the model is to report its worst SNDR over mismatch fits (signoff/pending, mismatch_linearity and model_mismatch).
+     - transfer over 8 samples, CI (inl_mc). The resize and the model over mismatch are not run yet.
+   * - W9
+     - model_agree compares the fits with a second run of the same chain at the same injection, so it shows interpolation error only.
+     - makes model_agree weak
+     - Not built yet: the agreement run is to have the Randles cell itself carry +-1.0 uA (signoff/pending, model_agree_cell).
+     - model, CI, as built today. The run against the cell is not made yet.
    * - W10
      - At the ss_cold_high crossing vcell reads 0.18 uA where +1.2 uA is forced.
      - may hide a start-up fault
      - Not run: the transient from the nodeset state stays open (signoff/pending).
      - none yet.
+
+
+Review of the wake sequence as built
+------------------------------------
+
+The sequence above (CI run of commit ef6cdb9) was read again with each ring
+cut to its input diode, filter and bypass, at tt and ff. The findings below
+were then built. Figures are from ``signoff sim signoff/chan.toml wake`` runs
+of commit 9b93648 with the extracted core, unless the last column says
+otherwise; the CI figures are in doc/results.md.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - W11
+     - The wake testbench drew +-1.2 uA from the WE side from PD's fall while WE floated until WEN, putting 4.5 to 4.7 pC on Cdl, although a floating electrode carries no net faradaic current.
+     - makes the wake figure untrue
+     - The current starts as the channel's own WEN rises, through an RC copy of WEN with an edge of about 10 ns, at the WE pin as in transfer. On the sequence as it then stood, the wake at tt fell from 94.7 to 54.2 us. The current from PD release is kept as a recorded stress run.
+     - wake, CI. Recorded run from PD release (datasheet).
+   * - W12
+     - A current that crosses Rs at wake finds Cf held at zero rather than Rs I_cell, and Cf relaxes through Rf Cf afterwards.
+     - degrades wake outside its stated condition
+     - None in the design: the specified wake starts at rest, where only the background crosses Rs. The interface case is a recorded figure.
+     - Recorded runs of +-1.2 uA and 100 nA across the interface from WEN at tt (datasheet).
+   * - W13
+     - The Cf short's charge at RDY (1.1 to 1.6 fC) stepped CE by 46 to 53 uV and drove several nA into Cdl.
+     - blocks wake margin
+     - Dummies on FB at 0.8 of the switch, driven by the opposite phase, and RC gate edges of about 30 ns. Half-size dummies and edges of about 1 us both left 2 nA or more (doc/failures.md).
+     - bench/cf_switch.toml at tt, ss and ff: the step on Cf falls from 49, 24 and 60 uV to -3.0, -4.8 and -2.6 uV, under 0.5 nA into Cdl. wake prints the move of the WE current's 2 us mean in the 10 us after RDY, CI, which at RDY about 23 us after WEN is dominated by the WE loop's own settling (23 to 44 nA).
+   * - W14
+     - RDY came at 13 to 14 t_we, 52 to 85 us after PD over corners and crossings, so the figure was at least RDY plus about 10 us.
+     - blocks wake at the crossings
+     - RDY's timer has three capacitor units instead of eight, so RDY comes 22.7, 23.5 and 24.7 us after WEN at ff, tt and ss, after the first lobe of the WE loop's step and before the wake figure.
+     - wake at every corner, CI. shift_seq at the six crossings, with the crossing row t_gap (15 to 30 us).
+   * - W15
+     - With G preset at the zero-current point, the charge that reaches Cdl while the WE loop takes the step returns through Rs Cdl, and the WE current was inside 6 nA only 53 to 60 us after WEN.
+     - blocks the 40 us target
+     - op2's Cc is 1.1 pF (from 2.2 pF) with a 200 kohm zero resistor, which doubles the WE loop's crossover at the smallest Ms current (23 to 44 kHz at tt) and keeps 56 degrees at the largest at ff. The wake reads 40.7, 42.1 and 42.2 us at tt, ss and ff, which meets 60 us. The undershoot of the WE current (50 to 110 nA near 20 us after WEN) still sets the figure, so the 40 us target stays open (doc/failures.md).
+     - wake at every corner and loops in every state, CI.
+   * - W16
+     - A PD pulse shorter than the time the clamps need could leave the timers part-full, so WEN came back 0.7 us after a 20 ns pulse at tt while PD3 had cut the bias.
+     - may corrupt valid codes
+     - PD sets a clear latch in seq that holds both clamps and the ring enable for at least 0.4 us and releases once PD is low, so any pulse that reaches PD3 runs the sequence again from empty. conv resets on PD asynchronously, so VALID falls and follows its own rule again. After a pulse V_WE is 0.3 to 1.3 mV off as WEN rises again, because op1 restarts from its operating point (signoff/pending, glitch_vwe).
+     - shift_seq with PD pulses of 20 ns, 100 ns and 1 us at tt, ss and ff (crossing rows pd_glitch and pd_glitch_rerun, outside CI). logic, CI, with the same pulses at three FS phases.

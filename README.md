@@ -14,7 +14,7 @@ bogmoss-redox is a hard macro on SKY130 that measures the cell current of a thre
                     | CKP                          | CKN
               conv: Gray counters, FS capture, decode, first difference
                     --> CODE[15:0] (P - N), VALID
- PD --> seq (WEN about 4 us, RDY about 60 us after PD falls) --> lvlshift (PD3, EN3, RDY3 on AVDD)
+ PD --> seq (WEN about 4.5 us after PD falls, RDY about 23 us after WEN) --> lvlshift (PD3, EN3, RDY3 on AVDD)
 ```
 
 I_cell is the current leaving the WE pin into the cell, positive for oxidation (V_cell > 0), and CODE is positive for positive I_cell.
@@ -27,7 +27,7 @@ The ring pair (cco) is drawn (layout/cco.py, 9222.6 um2) and passes DRC in KLayo
 
 sndr, peak and model_agree are model figures. The model (model/) fits both rings at each corner to a sweep of the whole analog chain with the extracted core, adds the mismatch offset and an estimate of the front end's noise from .noise, and integrates and counts the ring phases as the counters do. logic_bench and logic_reset come from conv's own testbench and reset test in Icarus (rtl/tb/), and flow_violations, setup_slack and hold_slack from the stock OpenROAD flow on sky130hd (flow/), which also reports the counter power and the cells' leakage.
 
-The channel wakes in a new sequence: seq raises WEN about 4.5 us after PD falls, once op1 has lifted RE and V_WE has settled, and RDY about 65 us after PD falls. Until WEN op2 is parked with G at its operating point and WE floats; until RDY op1's Cf is shorted through 100 kohm. In signoff sim runs of that sequence the wake-up reads 94.7 us at tt, 99.3 us at ss and 103.8 to 105.4 us at ff, so the wake row is met at tt and ss and missed at ff by a few percent, and the design target of 40 us is not met (doc/failures.md records six attempts). The CI figures of every row are in doc/results.md. Four planted faults (the level shifter, the steer's N mirror, VALID one window early, and VALID without the counter-release gating) are caught by signoff, and a fifth in the drawn core is caught by LVS.
+The channel wakes in two steps. seq raises WEN about 4.5 us after PD falls, once op1 has lifted RE and V_WE has settled, and RDY about 23 us after WEN. Until WEN op2 is parked with G at its operating point and WE floats; until RDY op1's Cf is shorted through 100 kohm, and the Cf switch's charge is taken back by dummies when it opens. A floating electrode carries no net faradaic current, so the wake testbench switches the cell current on as WEN rises. In signoff sim runs of commit 9b93648 the wake-up reads 40.7 us at tt, 42.1 us at ss and 42.2 us at ff, which meets the specification's 100 us and the 60 us aim, while the design target of 40 us is not met (doc/failures.md records the attempts). The CI figures of every row are in doc/results.md. Four planted faults (the level shifter, the steer's N mirror, VALID one window early, and VALID without the counter-release gating) are caught by signoff, and a fifth in the drawn core is caught by LVS.
 
 Other runs: each block's shortest testbench at six crossings of the specification's ranges (doc/crossings.md, `make crossings`), the recorded wake-up runs away from rest, from drifted electrodes and over mismatch samples and the WE loop over the Ms current range (`make records`, in the datasheet), the model's long records (`make model-records`, in the datasheet), the ring-locking study (doc/ring_lock.md), the steer operating point (doc/steer_op.md, schematic, before the core was drawn) and the charge of op1's Cf switch at RDY (`signoff sim bench/cf_switch.toml cf_switch --corner tt --samples 0`).
 

@@ -67,11 +67,11 @@ Records too long for CI run on the model with `make model-records`, which first 
 
 ## Wake-up and sampling
 
-When PD falls, bias, V_WE and OP1 start, and the rings are enabled. OP1's Cf is shorted through 100 kohm, so OP1 follows V_in at CE, and a second copy of its output source helps it lift the electrodes. WE floats, OP2 is parked with G preset at its zero-current operating point, and Ms and EI_ref are off. WEN rises about 4.5 us later (3.7 to 5.8 us over the corners and crossings), once V_WE has settled: OP2 closes the WE loop, EI_ref and Ms start together, the rings get their currents and the source boost turns off. RDY rises from a second timer started at WEN, about 65 us after PD falls (52 to 85 us over the corners and crossings). It opens the Cf switch and each ring's filter bypass.
+When PD falls, bias, V_WE and OP1 start, and the rings are enabled. OP1's Cf is shorted through 100 kohm, so OP1 follows V_in at CE. WE floats, OP2 is parked with G preset at its zero-current operating point, and Ms and EI_ref are off. WEN rises about 4.5 us later (4.35 to 4.84 us at ff, tt and ss), once V_WE has settled: OP2 closes the WE loop, EI_ref and Ms start together, and the rings get their currents. RDY rises from a second timer started at WEN, about 23 us later (22.7 to 24.7 us at ff, tt and ss). It opens the Cf switch and each ring's filter bypass. Any PD pulse, however short, clears both timers through a latch in seq that holds them empty for at least 0.4 us, so the sequence runs again from the start.
 
 FS rising edges are numbered from 1 after PD falls. The window from edge k to edge k+1 is presented as CODE at edge k+2. VALID rises on the first window that starts after both ring counters have left reset, as seen through a synchronizer in the FS domain, and after BLANKING windows (0 by default). It stays high until PD rises. With both rings running from WEN, VALID rises at edge 5 with window 3, which at FS = 20 kHz starts 100 us after the release.
 
-From a cell at rest with +-1.2 uA switched on as PD falls, the differential frequency comes within 0.5% of its settled value in 94.7 us at tt, 99.3 us at ss and 103.8 to 105.4 us at ff (signoff sim runs with the extracted core; the CI figures are in the results table). The wake row is therefore missed at ff by a few percent. The limit is the charge that the cell current puts on Cdl while WE floats, which at +1.2 uA returns only at the 0.4 uA that EI_ref leaves. The host should wake the channel with V_in at rest (V_in = V_WE), ramp at the scan rate, and discard codes from the first 110 us after PD falls.
+From a cell at rest, with +-1.2 uA switched on at the WE pin as WEN rises, the differential frequency comes within 0.5% of its settled value in 40.7 us at tt, 42.1 us at ss and 42.2 us at ff (signoff sim runs of commit 9b93648 with the extracted core; the CI figures are in the results table). A floating electrode carries no net faradaic current, so at rest the cell current can begin only once WE is held. What sets the figure is the WE loop's step at WEN: the charge that reaches Cdl before OP2 and Ms take the new current returns through Rs Cdl, and the WE current undershoots by 50 to 110 nA near 20 us after WEN. The host should wake the channel with V_in at rest (V_in = V_WE), ramp at the scan rate, and discard codes from the first 50 us after PD falls. At FS = 20 kHz the first valid window starts 100 us after the release, well after that.
 
 ![wake](wake_tt.png)
 

@@ -154,3 +154,48 @@ With R_sw at 1.1 Mohm the first RDY timers (eight legs, then nineteen on eight c
 
 ## shift_seq: record too short for the new RDY
 At ss_cold_high RDY rose only 0.8 us before PD rose again, which read as a rail failure. The record now covers the longest t_rdy.
+
+## wake: the testbench drew the cell current from a floating electrode
+The wake testbench switched +-1.2 uA on as PD fell, while WE floated until WEN, so it put 4.5 to 4.7 pC on Cdl that a cell at rest never carries. A floating electrode carries no net faradaic current. The current now starts as the channel's own WEN rises, through an RC copy of WEN with a 10 ns edge. With the sequence unchanged the wake at tt fell from 94.7 to 54.2 us (signoff sim, 360 us runs). The current from PD release stays as a recorded stress run.
+
+## wake: the WE loop too slow at the smallest Ms current
+With the injection at WEN, the wake at tt was set by +1.2 uA, where Ms carries 0.4 uA and the WE loop crossed at 23 kHz, near the Rs zero. The charge that reached Cdl during the step came back through Rs Cdl with an undershoot of 35 to 60 nA near 30 us. Halving op2's Cc to 1.1 pF doubled that crossover, but left 38 degrees at the largest Ms current at ff. A 200 kohm zero resistor (up from 120 kohm) puts the left-half-plane zero near the high-gm crossover and gives 56 degrees at ff and 62 degrees at tt.
+
+## wake: op1's source boost no longer needed
+The second copy of op1's output source helped CE lift the electrodes while the bench current drained them before WEN. With no current before WEN the wake no longer needs it, and it was removed together with the move of RDY to about 23 us after WEN. The +1.2 uA wake at tt then went from 46.1 to 38.5 us. The two changes were not run apart. The RE loop's margin in the start state fell from 84.6 to 70.4 degrees at tt (69.0 at ff), because op1's output stage runs on its own source current alone.
+
+## benches: removed devices stayed in the copies of afe's wiring
+bench/loops.sp, bench/power.sp and bench/steer_rout.sp repeat afe's devices, and their wiring test checked only that every afe device was present. The boost removed from afe stayed in all three copies. The test now also flags any instance or wire load in a copy that afe no longer has.
+
+## wake: review figures read on the switching edges
+V_WE's error was read at the instant WEN crossed mid-supply, after the kick of the WEN edge had begun, and read 1.2 to 1.75 mV at ff where V_WE was 0.29 mV off just before the edge. The Rs current at RDY likewise caught the edge of RDY and read -818 nA at ff. V_WE is now read 0.1 us before WEN, and the state at RDY is the mean over the microsecond before it.
+
+## steer: VCAS pulled down by the Ms cascodes at WEN
+When WEN connects the Ms cascode gates to VCAS, charge sharing pulls VCAS from 1.30 to 1.00 V, and the replica (about 2.3 Mohm with 0.5 pF) brings it back with a time constant of about 3 us. A 2.5 pF XCcas left VCAS at 0.35 V at WEN, because its 0.2 uA could not charge it within t_we. A 50 fF capacitor from EN3 onto VCAS cancelled the droop at tt, but V_cell's excursion after WEN did not change (2.04 against 2.01 mV at -1.2 uA), because the Ms current is set by G and the WE loop, not by the cascode. Neither was kept.
+
+## seq: timers restarted part-full after a short PD pulse
+A 20 ns PD pulse pulled the WEN timer below its trip point without emptying it, so WEN came back 0.70 us after the pulse at tt (0.90 us at ss) instead of after t_we, while V_WE was still moving. PD now sets a clear latch (CLR) that holds both clamps and the ring enable for at least 0.4 us, one unit leg on one unit capacitor, and releases once PD is low. After pulses of 20 ns, 100 ns and 1 us both timers run again from empty at tt, ss and ff.
+
+## seq: a second DC solution of the clear latch
+The first latch had a DC solution with CLR at 0.74 to 0.83 V and PD low, which ngspice found from the nodesets of the awake testbenches: the clamps were half on and seq drew 6.8 uA at tt and 27 uA at ff. The hold is now started by an inverter that trips low on CLR, and the latch's NMOS stack is weak, so CLR = 0 is the only operating point with PD low (a DC sweep with the loop cut at tt, ss and ff).
+
+## afe: the Cf switch's charge at RDY
+The transmission gate left 1.1 to 1.6 fC on Cf when RDY opened it, stepping CE by 46 to 53 uV at tt and ff. Dummies on FB driven by the opposite phase take it back. With gate edges of about 1 us the switch drained part of its charge through XRsw while the dummies took theirs from Cf later, which left about 2 nA in the WE current. With edges of 10 to 100 ns nearly all of the channel charge lands on FB, so half-size dummies left 20 to 42 uV. The gates now see RC edges of about 30 ns and the dummies are 0.8 of the switch, which leaves -2.6 to -4.8 uV on Cf at tt, ss and ff (bench/cf_switch.toml).
+
+## cf_switch: testbench stopped at time zero
+The uic start lifts RDY to 0.9 V for about 1 ns, which met the testbench's stop condition on RDY. The stop is now armed only after 10 us.
+
+## wake: attempts at the 40 us target with the current starting at WEN
+After the testbench change above, each attempt was run with `signoff sim signoff/chan.toml wake` (extracted core, worse polarity). Attempts 1 to 3 ran 360 us, the rest 240 us after release.
+
+| Attempt | Change | tt | ss | ff |
+|---|---|---|---|---|
+| 1 | sequence of commit ef6cdb9, current from WEN | 54.2 us | | |
+| 2 | op2's Cc 1.1 pF, zero resistor 200 kohm | 46.1 us | | 47.8 us |
+| 3 | op2's Cc 1.5 pF, zero resistor 200 kohm | 48.1 us | | |
+| 4 | as 2, RDY about 23 us after WEN, op1's source boost removed | 43.0 us | 42.1 us | 44.9 us |
+| 5 | as 4, with seq's clear latch and the Cf switch's dummies (commit 9b93648) | 40.7 us | 42.1 us | 42.2 us |
+
+Two further changes were tried in short decks of the first 40 us after release at tt, and not kept. A capacitor that cancels VCAS's droop at WEN left V_cell's excursion unchanged (note above). op2's XMdrive narrowed from 12 to 8 um, which presets G 25 mV higher, cut V_cell's excursion at -1.2 uA from 1.54 to 1.16 mV but raised it at +1.2 uA from 1.00 to 1.26 mV, so the worse polarity barely moved.
+
+What sets the figure now is the WE loop's own step at WEN. The charge that reaches Cdl before op2 and Ms take the new current (1 to 1.5 pC, most of it in the first 3 us) comes back through Rs Cdl, and the WE current undershoots by 50 to 110 nA near 20 us after WEN, which leaves the 6 nA band only 36 to 38 us after WEN. A Cc below 1.1 pF leaves under 45 degrees at the largest Ms current at ff, so meeting 40 us needs a faster op2 at the step (more output current or a class-AB output stage) within the power budget.
