@@ -334,7 +334,7 @@ otherwise; the CI figures are in doc/results.md.
      - RDY came at 13 to 14 t_we, 52 to 85 us after PD over corners and crossings, so the figure was at least RDY plus about 10 us.
      - blocks wake at the crossings
      - RDY's timer has three capacitor units instead of eight, so RDY comes 22.7, 23.5 and 24.7 us after WEN at ff, tt and ss, after the first lobe of the WE loop's step and before the wake figure.
-     - wake at every corner, CI. shift_seq at the six crossings (commit 59dc428): RDY 18.4 to 30.5 us after WEN against the crossing row t_gap of 15 to 30 us, missed at ff_passive_high by 0.45 us (signoff/pending, crossing_seq).
+     - wake at every corner, CI. shift_seq at the six crossings (commit 9b93648): RDY 18.4 to 30.5 us after WEN against the crossing row t_gap of 15 to 30 us, missed at ff_passive_high by 0.45 us (signoff/pending, crossing_seq).
    * - W15
      - With G preset at the zero-current point, the charge that reaches Cdl while the WE loop takes the step returns through Rs Cdl, and the WE current was inside 6 nA only 53 to 60 us after WEN.
      - blocks the 40 us target
