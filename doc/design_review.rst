@@ -329,7 +329,7 @@ otherwise; the CI figures are in doc/results.md.
      - The Cf short's charge at RDY (1.1 to 1.6 fC) stepped CE by 46 to 53 uV and drove several nA into Cdl.
      - blocks wake margin
      - Dummies on FB at 0.8 of the switch, driven by the opposite phase, and RC gate edges of about 30 ns. Half-size dummies and edges of about 1 us both left 2 nA or more (doc/failures.md).
-     - bench/cf_switch.toml at tt, ss and ff: the step on Cf falls from 49, 24 and 60 uV to -3.0, -4.8 and -2.6 uV, under 0.5 nA into Cdl. wake prints the move of the WE current's 2 us mean in the 10 us after RDY, CI, which at RDY about 23 us after WEN is dominated by the WE loop's own settling (23 to 44 nA).
+     - bench/cf_switch.toml at tt, ss and ff, with RDY still about 60 us after WEN: the step on Cf falls from 49, 24 and 60 uV to -3.0, -4.8 and -2.6 uV, under 0.5 nA into Cdl. The same testbench at tt on commit 9b93648, with RDY 23.5 us after WEN, reads +3.8 uV. wake prints the move of the WE current's 2 us mean in the 10 us after RDY, CI, which at RDY about 23 us after WEN is dominated by the WE loop's own settling (23 to 44 nA).
    * - W14
      - RDY came at 13 to 14 t_we, 52 to 85 us after PD over corners and crossings, so the figure was at least RDY plus about 10 us.
      - blocks wake at the crossings
