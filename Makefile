@@ -65,7 +65,8 @@ crossings: layout
 # Recorded runs of records/records.toml: wake-up away from rest and over
 # mismatch samples, and the WE loop over the whole Ms current range. About four
 # CPU-hours, outside CI; the figures go to the datasheet, misses too.
-RECORD_BENCHES := from_m07 from_p08 cdl_p03 cdl_m03 from_avdd wake_mc ms_sweep
+RECORD_BENCHES := from_m07 from_p08 cdl_p03 cdl_m03 from_avdd wake_mc ms_sweep \
+                  pd_release pd_release_neg across_p12 across_m12 across_p100n
 RECORD_CELLS   := 0.8 0.55 0.3 0.05 -0.2 -0.45 -0.7
 
 .PHONY: records

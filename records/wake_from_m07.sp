@@ -9,10 +9,11 @@ wake-up to V_cell = -0.7 V from a cell at rest
 .ic v(CE)=0 v(RE)=0 v(WE_CELL)=0 v(WE)=0
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save CKP CKN RE WE_CELL
+save CKP CKN RE WE_CELL xafe.wen xafe.rdy vam#branch
 tran 20n 800u uic
-wrdata wake_record.txt v(CKP) v(CKN) v(WE_CELL,RE)
+wrdata wake_record.txt v(CKP) v(CKN) v(WE_CELL,RE) v(xafe.wen) v(xafe.rdy) i(vam)
 .endc
 .end

@@ -1,4 +1,4 @@
-wake-up from rest, +1.2 uA, for mismatch samples
+wake-up from rest, +1.2 uA from WEN, for mismatch samples
 * SPDX-License-Identifier: Apache-2.0
 .param vcell = 0
 .param icell = 1.2u
@@ -9,10 +9,11 @@ wake-up from rest, +1.2 uA, for mismatch samples
 .ic v(CE)=0 v(RE)=0 v(WE_CELL)=0 v(WE)=0
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save CKP CKN RE WE_CELL
+save CKP CKN RE WE_CELL xafe.wen xafe.rdy vam#branch
 tran 20n 250u uic
-wrdata wake_record.txt v(CKP) v(CKN) v(WE_CELL,RE)
+wrdata wake_record.txt v(CKP) v(CKN) v(WE_CELL,RE) v(xafe.wen) v(xafe.rdy) i(vam)
 .endc
 .end
