@@ -62,9 +62,10 @@ crossings: layout
 	  echo "$$0 $$1: $$(tail -n 1 build/crossings/$$0/$$1.status)"' < build/crossings/jobs.txt
 	python3 crossings/report.py
 
-# Recorded runs of records/records.toml: wake-up away from rest and over
-# mismatch samples, and the WE loop over the whole Ms current range. About four
-# CPU-hours, outside CI; the figures go to the datasheet, misses too.
+# Recorded runs of records/records.toml: wake-up away from rest, over
+# mismatch samples, from PD release and across the interface, and the WE loop
+# over the whole Ms current range. About seven CPU-hours, outside CI; the
+# figures go to the datasheet, misses too.
 RECORD_BENCHES := from_m07 from_p08 cdl_p03 cdl_m03 from_avdd wake_mc ms_sweep \
                   pd_release pd_release_neg across_p12 across_m12 across_p100n
 RECORD_CELLS   := 0.8 0.55 0.3 0.05 -0.2 -0.45 -0.7
