@@ -75,18 +75,20 @@ From a cell at rest, with +-1.2 uA switched on at the WE pin as WEN rises, the d
 
 ![wake](wake_tt.png)
 
-Starts other than rest take longer, as the design review expected. These runs (transistors with the extracted core) come from `make records` on the tree of commit 98aca50, with the earlier single-timer sequence, and have not been repeated with the present one:
+The recorded runs below (`make records`, transistors with the extracted core, outside CI) ran on the tree of commit 1024343, whose design is that of commit e140dec: the present timers and WE loop, before the Cf switch's dummies and seq's clear latch. Each switches its current on as WEN rises, as the wake testbench does, unless it says otherwise.
 
-| Start | Corner | Current | Wake-up |
+| Run | Corner | Current | Wake-up |
 |---|---|---|---|
-| cell at rest, V_cell commanded to -0.7 V | ss | Randles cell alone, -1.08 uA | 751 us |
-| cell at rest, V_cell commanded to +0.8 V | ss | Randles cell alone, +1.23 uA | 1115 us |
-| Cdl left at +0.3 V | ss | +1.2 uA | 502 us |
-| Cdl left at -0.3 V | ss | +1.2 uA | not settled in 600 us (V_cell reaches 0 near 550 us) |
-| electrodes drifted to AVDD | tt | +1.2 uA | not settled in 400 us (Cdl driven to -0.39 V, the N ring stalls from 265 us) |
-| cell at rest, 8 mismatch samples | tt | +1.2 uA | 186, 167, 214 and 163 us, and four samples not settled in 250 us |
+| cell at rest, 8 mismatch samples | tt | +1.2 uA at the WE pin | 47.3 to 73.9 us, every sample within 100 us |
+| cell at rest, current from PD release into the floating WE (stress) | tt | +1.2 uA at the WE pin | 78.1 us |
+| the same | tt | -1.2 uA at the WE pin | 48.7 us |
+| current across the interface, returning through Rs and CE | tt | +1.2 uA | 321.3 us |
+| the same | tt | -1.2 uA | 318.9 us |
+| the same | tt | +100 nA | no value: the reference still drifts 0.18% at the end of the 600 us run |
 
-In the four unsettled mismatch samples the N ring, which carries k(EI_ref - I_cell) of about 0.2 uA at +1.2 uA, starts late. The same records swept the WE loop at seven cell potentials from -0.7 to +0.8 V, so that Ms carries its whole current range. Its phase margin is least at +0.8 V (65.6, 65.4 and 62.9 degrees at tt, ss and ff) and at least 76 degrees elsewhere.
+A current that crosses the interface at wake is not held by the sequence. It flows through Rs while op1's Cf is held at zero until RDY, so after RDY Cf must charge to Rs I_cell through Rf Cf = 110 us, and the code takes about 320 us to settle from a +-1.2 uA step. At rest the current across the interface is the background only, a few nA, so this case matters only for a host that wakes the channel during a reaction. The stress run shows what an electrode that drew current while floating would cost: about 5 pC on Cdl (1.2 uA for t_we) that returns through WE.
+
+The WE loop swept at seven cell potentials from -0.7 to +0.8 V (run ms_sweep at tt, on the same tree) keeps at least 61.6 degrees, least at +0.8 V. The starts away from rest (V_cell commanded to -0.7 or +0.8 V, Cdl left at +-0.3 V), the start from electrodes drifted to AVDD and the sweep at ss and ff were not rerun with the present sequence. Their earlier figures (commit 98aca50, single-timer sequence) were 751 and 1115 us to -0.7 and +0.8 V at ss, 502 us with Cdl at +0.3 V, and no settling within the run for Cdl at -0.3 V or electrodes at AVDD. These starts charge up to 0.8 nC through WE, which even an ideal potentiostat needs about 9.5 Rs Cdl to settle.
 
 ## Power
 
