@@ -88,7 +88,7 @@ The recorded runs below (`make records`, transistors with the extracted core, ou
 
 A current that crosses the interface at wake is not held by the sequence. It flows through Rs while op1's Cf is held at zero until RDY, so after RDY Cf must charge to Rs I_cell through Rf Cf = 110 us, and the code takes about 320 us to settle from a +-1.2 uA step. At rest the current across the interface is the background only, a few nA, so this case matters only for a host that wakes the channel during a reaction. The stress run shows what an electrode that drew current while floating would cost: about 5 pC on Cdl (1.2 uA for t_we) that returns through WE.
 
-The WE loop swept at seven cell potentials from -0.7 to +0.8 V (run ms_sweep at tt, on the same tree) keeps at least 61.6 degrees, least at +0.8 V. The starts away from rest (V_cell commanded to -0.7 or +0.8 V, Cdl left at +-0.3 V), the start from electrodes drifted to AVDD and the sweep at ss and ff were not rerun with the present sequence. Their earlier figures (commit 98aca50, single-timer sequence) were 751 and 1115 us to -0.7 and +0.8 V at ss, 502 us with Cdl at +0.3 V, and no settling within the run for Cdl at -0.3 V or electrodes at AVDD. These starts charge up to 0.8 nC through WE, which even an ideal potentiostat needs about 9.5 Rs Cdl to settle.
+The WE loop swept at seven cell potentials from -0.7 to +0.8 V (run ms_sweep of commit cf41e63, the same design), so that Ms carries its whole current range, keeps 61.6, 55.6 and 56.0 degrees at tt, ss and ff, least at -0.7 V, where Ms carries the most current, and 87 degrees or more at +0.8 V. Its phase passes about -165 degrees near 2 kHz, where the loop gain is about 60 dB, so the loop is conditionally stable. The starts away from rest (V_cell commanded to -0.7 or +0.8 V, Cdl left at +-0.3 V) and the start from electrodes drifted to AVDD were not rerun with the present sequence. Their earlier figures (commit 98aca50, single-timer sequence) were 751 and 1115 us to -0.7 and +0.8 V at ss, 502 us with Cdl at +0.3 V, and no settling within the run for Cdl at -0.3 V or electrodes at AVDD. These starts charge up to 0.8 nC through WE, which even an ideal potentiostat needs about 9.5 Rs Cdl to settle.
 
 ## Power
 
