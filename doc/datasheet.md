@@ -43,11 +43,11 @@ The model (model/) reduces the channel to its two rings and their counters. Each
 
 | Figure (model) | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| SNDR, +-1.0 uA 10 Hz sine, FS = 1 kHz, 4000 samples (dB) | 52.1 | 56.1 | 51.7 | at least 40, stretch 50 |
-| peak location error on a 100 mV/s scan (mV) | 0.006 | 0.006 | 0.007 | at most 10 |
-| agreement with the transistors at +-1.0 uA (%) | 0.14 | 0.007 | 0.06 | at most 2 |
+| SNDR, +-1.0 uA 10 Hz sine, FS = 1 kHz, 4000 samples (dB) | 52.1 | 56.0 | 51.7 | at least 40, stretch 50 |
+| peak location error on a 100 mV/s scan (mV) | 0.006 | 0.007 | 0.006 | at most 10 |
+| agreement with the transistors at +-1.0 uA (%) | 0.14 | 0.007 | 0.05 | at most 2 |
 | estimated noise, referred to I_cell, 0.25 to 500 Hz (nA rms) | 1.07 | 1.10 | 1.00 | reported |
-| mismatch offset, sigma of 3 samples (nA) | 98.0 | 102.5 | 86.7 | reported |
+| mismatch offset, sigma of 3 samples (nA) | 76.4 | 79.6 | 75.7 | reported |
 
 The figures are from the CI run named under Results, and the table there has them. The SNDR is set by the rings' third-order bow (HD3 at -52.5 dBc at tt). Without the noise estimate it reads 0.4 dB higher.
 
