@@ -91,14 +91,9 @@ module conv_tb;
         end
     endtask
 
-    // One scenario: clocks set, then power-down pulses at chosen phases, each
-    // followed by a run of FS periods.
-    task automatic run(input string name, input real fs_khz, input real mhz_p, input real mhz_n,
-                       input real jitter, input logic gate_rings, input int segments,
-                       input int min_periods, input int max_periods);
-        int  periods;
-        real start_p, start_n;
-
+    // Power down with every clock stopped, then set FS and both rings
+    task automatic power_down_and_set(input real fs_khz, input real mhz_p, input real mhz_n,
+                                      input real jitter, input logic gate_rings);
         pd = 1'b1;
         fs_on = 1'b0;
         ring_p_on = 1'b0;
@@ -110,6 +105,17 @@ module conv_tb;
         sample.phase = uniform(0.0, 100.0);
         set_ring(1'b1, mhz_p, jitter, uniform(0.0, 1000.0 / mhz_p));
         set_ring(1'b0, mhz_n, jitter, uniform(0.0, 1000.0 / mhz_n));
+    endtask
+
+    // One scenario: clocks set, then power-down pulses at chosen phases, each
+    // followed by a run of FS periods.
+    task automatic run(input string name, input real fs_khz, input real mhz_p, input real mhz_n,
+                       input real jitter, input logic gate_rings, input int segments,
+                       input int min_periods, input int max_periods);
+        int  periods;
+        real start_p, start_n;
+
+        power_down_and_set(fs_khz, mhz_p, mhz_n, jitter, gate_rings);
         $display("%s: FS %0.3f kHz, rings %0.3f and %0.3f MHz, jitter %0.1f%%, %s rings, %0d pulses",
                  name, fs_khz, mhz_p, mhz_n, 100.0 * jitter, gate_rings ? "gated" : "free", segments);
         fs_on = 1'b1;
@@ -217,17 +223,7 @@ module conv_tb;
         int  phases [3] = '{BEFORE_FS, AFTER_FS, RANDOM};
         real hold, start_p, start_n;
 
-        pd = 1'b1;
-        fs_on = 1'b0;
-        ring_p_on = 1'b0;
-        ring_n_on = 1'b0;
-        #(2000.0);
-
-        gated = gate_rings;
-        sample.period = 1.0e6 / fs_khz;
-        sample.phase = uniform(0.0, 100.0);
-        set_ring(1'b1, mhz_p, 0.005, uniform(0.0, 1000.0 / mhz_p));
-        set_ring(1'b0, mhz_n, 0.005, uniform(0.0, 1000.0 / mhz_n));
+        power_down_and_set(fs_khz, mhz_p, mhz_n, 0.005, gate_rings);
         $display("%s: FS %0.3f kHz, rings %0.3f and %0.3f MHz, %s rings, PD pulses of 20, 100 and 1000 ns",
                  name, fs_khz, mhz_p, mhz_n, gate_rings ? "gated" : "free");
         fs_on = 1'b1;
