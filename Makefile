@@ -96,3 +96,12 @@ model-run: layout
 
 model-records: model-run
 	python3 -m model.records $(MODEL_JSON) build/model_records
+
+# Mismatch of one device group at a time over 8 fixed seeds at tt, then the
+# table of doc/mismatch.md. About 25 minutes on 8 cores, outside CI.
+MISMATCH_RUN ?= `make mismatch` on the schematic of commit $(shell git rev-parse --short HEAD)
+
+.PHONY: mismatch
+mismatch:
+	-python3 -m mismatch.study --jobs 8 --out build/mismatch
+	python3 -m mismatch.table build/mismatch/results.json --run "$(MISMATCH_RUN)" > doc/mismatch.md

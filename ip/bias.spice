@@ -31,8 +31,9 @@ XMpdiode pbias pbias AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0
 XMpoff pbias PD3B AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ parks the PMOS gate in power-down
 XMpcopy VCAS pbias AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.2 uA into the replica
 XMcas VCAS VCAS rx VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ same as one steer cascode
-XRx1 rx rx2 VSS sky130_fd_pr__res_high_po w=0.35 l=1050 $ Rx about 2.1 Mohm in two legs
-XRx2 rx2 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1050 $ second leg of Rx
+XRx1 rx rx2 VSS sky130_fd_pr__res_high_po w=0.35 l=1050 $ Rx about 3.2 Mohm in three legs, V_DS for the long Ms units at their largest current
+XRx2 rx2 rx3 VSS sky130_fd_pr__res_high_po w=0.35 l=1050 $ second leg of Rx
+XRx3 rx3 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1050 $ third leg of Rx
 XCcas VCAS VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF against coupling from the Ms drains
 
 * V_WE divider, 1/3 of AVDD from six equal legs
