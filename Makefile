@@ -28,12 +28,12 @@ chan: cosim layout
 	signoff sim signoff/chan.toml chan --corner tt --out build/chan_tt
 	@cat build/chan_tt/spec/chan/tt/post.log
 
-# Drawn core of the ring pair, always redrawn (a second); klayout.db comes with
-# the image's Python
+# Drawn core of the ring pair and its LEF abstract, always redrawn (a second);
+# klayout.db comes with the image's Python
 PYTHON_EXE ?= python3
 
 layout:
-	$(PYTHON_EXE) layout/cco.py build/layout/cco.gds
+	$(PYTHON_EXE) layout/cco.py build/layout/cco.gds build/layout/cco.lef
 
 # Unit tests, then every signoff configuration; signoff/pending lists what is open
 test: cosim layout

@@ -4,7 +4,12 @@
 *.PININFO ICTRL:I EN:I RDY:I CK:O DVDD:B VSS:B
 
 * input diode and filter
-XNd ICTRL ICTRL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit of the starving mirror, long for matching
+* Every finger of the NMOS mirror is w=1 l=4 and every finger of the PMOS mirror
+* w=2 l=4, so all fingers of a mirror share one width and one current. Diode
+* fingers narrower than the starving units bent the transfer curve through
+* their narrow-width threshold shift.
+XNda ICTRL ICTRL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ input finger of the NMOS mirror, long for matching
+XNdb ICTRL ICTRL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ input finger of the NMOS mirror, long for matching
 XRf ICTRL VN VSS sky130_fd_pr__res_high_po w=0.35 l=510 $ about 500 kohm, tau near 1 us with the diode
 XCf VN VSS sky130_fd_pr__cap_mim_m3_1 w=28 l=28 $ about 1.6 pF
 XNbyp ICTRL RDYB VN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bypasses the filter before RDY
@@ -17,47 +22,61 @@ XPrdy RDYB RDY DVDD DVDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.121
 XNrdy RDYB RDY VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, low leakage
 
 * PMOS starving bias
-XNb VP VN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half a unit, so the branch takes half the ring current
-XPb VP VP DVDD DVDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half a PMOS unit, same density
+XNba VP VN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1:1 with the input, so the PMOS bias branch carries the whole ring current
+XNbb VP VN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1:1 with the input, so the PMOS bias branch carries the whole ring current
+XPba VP VP DVDD DVDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ input finger of the PMOS mirror, long for matching
+XPbb VP VP DVDD DVDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ input finger of the PMOS mirror, long for matching
 XPup VP EN DVDD DVDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long to keep its leakage low
 
 * stage 1, gated by EN
-XPs1 P1 VP DVDD DVDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ PMOS starving unit
+XPs1a P1 VP DVDD DVDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ starving finger, 1:1 with XPba and XPbb
+XPs1b P1 VP DVDD DVDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ starving finger, 1:1 with XPba and XPbb
 XPw1 Y1 Y5 P1 DVDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate area sets the stage delay
 XNw1 Y1 Y5 E1 VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate area sets the stage delay
 XNe1 E1 EN N1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ enable, short to add little
-XNs1 N1 VN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ starving unit
+XNs1a N1 VN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ starving finger, 1:1 with XNda and XNdb
+XNs1b N1 VN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ starving finger, 1:1 with XNda and XNdb
 XPe1 Y1 EN DVDD DVDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds Y1 high when stopped
 
 * stage 2
-XPs2 P2 VP DVDD DVDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ PMOS starving unit
+XPs2a P2 VP DVDD DVDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ starving finger, 1:1 with XPba and XPbb
+XPs2b P2 VP DVDD DVDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ starving finger, 1:1 with XPba and XPbb
 XPw2 Y2 Y1 P2 DVDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate area sets the stage delay
 XNw2 Y2 Y1 N2 VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate area sets the stage delay
-XNs2 N2 VN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ starving unit
+XNs2a N2 VN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ starving finger, 1:1 with XNda and XNdb
+XNs2b N2 VN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ starving finger, 1:1 with XNda and XNdb
 
 * stage 3
-XPs3 P3 VP DVDD DVDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ PMOS starving unit
+XPs3a P3 VP DVDD DVDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ starving finger, 1:1 with XPba and XPbb
+XPs3b P3 VP DVDD DVDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ starving finger, 1:1 with XPba and XPbb
 XPw3 Y3 Y2 P3 DVDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate area sets the stage delay
 XNw3 Y3 Y2 N3 VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate area sets the stage delay
-XNs3 N3 VN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ starving unit
+XNs3a N3 VN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ starving finger, 1:1 with XNda and XNdb
+XNs3b N3 VN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ starving finger, 1:1 with XNda and XNdb
 
 * stage 4
-XPs4 P4 VP DVDD DVDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ PMOS starving unit
+XPs4a P4 VP DVDD DVDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ starving finger, 1:1 with XPba and XPbb
+XPs4b P4 VP DVDD DVDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ starving finger, 1:1 with XPba and XPbb
 XPw4 Y4 Y3 P4 DVDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate area sets the stage delay
 XNw4 Y4 Y3 N4 VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate area sets the stage delay
-XNs4 N4 VN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ starving unit
+XNs4a N4 VN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ starving finger, 1:1 with XNda and XNdb
+XNs4b N4 VN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ starving finger, 1:1 with XNda and XNdb
 
 * stage 5
-XPs5 P5 VP DVDD DVDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ PMOS starving unit
+XPs5a P5 VP DVDD DVDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ starving finger, 1:1 with XPba and XPbb
+XPs5b P5 VP DVDD DVDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ starving finger, 1:1 with XPba and XPbb
 XPw5 Y5 Y4 P5 DVDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate area sets the stage delay
 XNw5 Y5 Y4 N5 VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate area sets the stage delay
-XNs5 N5 VN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ starving unit
+XNs5a N5 VN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ starving finger, 1:1 with XNda and XNdb
+XNs5b N5 VN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ starving finger, 1:1 with XNda and XNdb
 
 * output buffer
-XPsb PB VP DVDD DVDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ starved first stage bounds the crowbar current
+XPsba PB VP DVDD DVDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ starving finger, the starved first stage bounds the crowbar current
+XPsbb PB VP DVDD DVDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ starving finger, the starved first stage bounds the crowbar current
 XPwb B1 Y1 PB DVDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, light load on Y1
 XNwb B1 Y1 NB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, light load on Y1
-XNsb NB VN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ starving unit
+XNsba NB VN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ starving finger, 1:1 with XNda and XNdb
+XNsbb NB VN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ starving finger, 1:1 with XNda and XNdb
 XNhb B1 ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds B1 low when stopped
 XPb2 B2 B1 DVDD DVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ L=0.5 keeps the power-down leakage at ff, 85 C in pA
 XNb2 B2 B1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off in power-down, so L=0.5 for leakage

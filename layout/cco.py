@@ -1,12 +1,16 @@
 # SPDX-License-Identifier: Apache-2.0
-"""Drawn core of the ring pair (cco): writes build/layout/cco.gds."""
+"""Drawn core of the ring pair (cco): writes build/layout/cco.gds and its LEF."""
 
+import math
 import os
 import sys
 
 import klayout.db as db
 
+import lef
+
 OUT = sys.argv[1] if len(sys.argv) > 1 else "build/layout/cco.gds"
+LEF_OUT = sys.argv[2] if len(sys.argv) > 2 else os.path.splitext(OUT)[0] + ".lef"
 
 # sky130 layers (layer, datatype), as in the kit's GDS map
 NWELL, DIFF, TAP = (64, 20), (65, 20), (65, 44)
@@ -110,22 +114,28 @@ TRACKS = {
 }
 SUPPLIES = ("VSS", "DVDD")
 
+# Both rings' bias nets cross the centre block, so ring N's run there on tracks
+# of their own and step to the ring's tracks in the feed gap beside ring N.
+CENTRE_TRACKS = {"N.VP": 3, "N.VN": 4, "IN": 5}
 
-def track_of(net):
+
+def track_of(net, centre=False):
+    if centre and net in CENTRE_TRACKS:
+        return CENTRE_TRACKS[net]
     if net in TRACKS:
         return TRACKS[net]
     base = net.split(".", 1)[-1]
     return TRACKS.get(base)
 
 
-def track_y(net):
-    return TRACK_Y0 + TRACK_PITCH * track_of(net)
+def track_y(net, centre=False):
+    return TRACK_Y0 + TRACK_PITCH * track_of(net, centre)
 
 
 diffusions = []
 columns_m3 = []
-stubs = {}      # net: x of every column landing on its track
-joins = {}      # net without a track: the two neighbouring pins joined on met1
+stubs = {}      # (net, track): x of every column landing on that track
+joins = {}      # net without a track: its pins, joined in the row
 
 
 def contact_offset(length):
@@ -136,7 +146,7 @@ def slot_half(length, offset=PIN_OFFSET):
     return max(length / 2 + 0.29, max(contact_offset(length), offset) + 0.17) + SLOT_MARGIN
 
 
-def mos(kind, cx, width, length, left, gate, right, pad_to_rail=False, offset=PIN_OFFSET):
+def mos(kind, cx, width, length, left, gate, right, pad_to_rail=False, offset=PIN_OFFSET, centre=False):
     """One transistor with its own diffusion, 0.29 um each side as in the schematic."""
     up = 1 if kind == "n" else -1
     if kind == "n":
@@ -160,7 +170,7 @@ def mos(kind, cx, width, length, left, gate, right, pad_to_rail=False, offset=PI
     square(NPC, cx, ypad, 0.185)
     box(LI, cx - 0.085, ypad - 0.165, cx + 0.085, ypad + 0.165)
     mcon(cx, ypad)
-    terminal(kind, gate, cx, ypad)
+    terminal(kind, gate, cx, ypad, centre)
 
     # source and drain, moved out on li where the gate is short
     count = max(1, int((width - 0.08 + 0.17) / 0.34))
@@ -175,11 +185,11 @@ def mos(kind, cx, width, length, left, gate, right, pad_to_rail=False, offset=PI
         box(LI, min(xc, xp) - 0.085 - (0.08 if sign < 0 else 0), ymid - 0.085,
             max(xc, xp) + 0.085 + (0.08 if sign > 0 else 0), ymid + 0.085)
         mcon(xp, ymid)
-        terminal(kind, net, xp, ymid)
+        terminal(kind, net, xp, ymid, centre)
 
 
-def terminal(kind, net, x, y):
-    """Wire a terminal to its rail, to its track, or to its neighbour's pin."""
+def terminal(kind, net, x, y, centre=False):
+    """Wire a terminal to its rail, to its track, or to the other pins of its net."""
     if net in SUPPLIES:
         rail = VSS_RAIL if net == "VSS" else DVDD_RAIL
         edge = rail[1] if y > rail[1] else rail[0]
@@ -188,7 +198,7 @@ def terminal(kind, net, x, y):
     if track_of(net) is None:
         joins.setdefault(net, []).append((x, y))
         return
-    ty = track_y(net)
+    ty = track_y(net, centre)
     # signal columns and tracks at minimum width, to keep the ring nodes light
     if kind == "n":
         box(M1, x - 0.07, y, x + 0.07, ty)
@@ -199,10 +209,10 @@ def terminal(kind, net, x, y):
         box(M3, x - 0.15, y, x + 0.15, ty)
         via2(x, ty)
         columns_m3.append(x)
-    stubs.setdefault(net, []).append(x)
+    stubs.setdefault((net, track_of(net, centre)), []).append(x)
 
 
-def row(kind, x_start, direction, devices):
+def row(kind, x_start, direction, devices, centre=False):
     """Place devices side by side from x_start, in the given direction."""
     x = x_start
     for device in devices:
@@ -217,51 +227,71 @@ def row(kind, x_start, direction, devices):
         half = slot_half(length, offset)
         cx = x + direction * half
         mos(kind, round(cx * 200) / 200, width, length, left, gate, right,
-            pad_to_rail=(option == "dummy"), offset=offset)
+            pad_to_rail=(option == "dummy"), offset=offset, centre=centre)
         x += direction * 2 * half
     return x
 
 
-# ---------------------------------------------------------------------------
-# Centre block: the matched devices of both rings, between the rings
+def span(devices):
+    """Length of a row, gaps included."""
+    return sum(device if isinstance(device, float)
+               else 2 * slot_half(device[1], STAGE_OFFSET if device[5:] == ("stage",) else PIN_OFFSET)
+               for device in devices)
 
-CENTRE_HALF = 15.5
+
+def round_up(value, step):
+    return round(math.ceil(round(value / step, 6)) * step, 6)
+
+
+# ---------------------------------------------------------------------------
+# Mirror fingers: every finger of a mirror has one size, as in ring.spice. The
+# lengths change here and in ring.spice together, and the floorplan follows.
+
+MIRROR_W_N, MIRROR_L_N = 1.0, 4.0
+MIRROR_W_P, MIRROR_L_P = 2.0, 4.0
+
+
+# ---------------------------------------------------------------------------
+# Centre block: the input diodes and bias branches of both rings
+
+# The two diode fingers of each ring are common-centroid with the other
+# ring's (P N N P), and so are the bias NMOS fingers (N P P N) and the bias
+# PMOS fingers (P N N P). A shorted dummy closes each row end. Each half is
+# listed from the centre outward and the other half is its mirror image, so
+# every ring has one finger of each device facing either way.
+NDUMMY = (MIRROR_W_N, MIRROR_L_N, "VSS", "VSS", "VSS", "dummy")
+PDUMMY = (MIRROR_W_P, MIRROR_L_P, "DVDD", "DVDD", "DVDD", "dummy")
+
+
+def diode(ring):
+    return (MIRROR_W_N, MIRROR_L_N, "VSS", "I" + ring, "I" + ring)
+
+
+def bias_n(ring):
+    return (MIRROR_W_N, MIRROR_L_N, f"{ring}.VP", f"{ring}.VN", "VSS")
+
+
+def bias_p(ring):
+    return (MIRROR_W_P, MIRROR_L_P, "DVDD", f"{ring}.VP", f"{ring}.VP")
+
+
+CENTRE_NMOS = [diode("N"), diode("P"), bias_n("P"), bias_n("N"), NDUMMY]
+CENTRE_PMOS = [bias_p("N"), bias_p("P"), PDUMMY]
+
+CENTRE_HALF = round_up(max(span(CENTRE_NMOS), span(CENTRE_PMOS)) + 0.5, 0.5)
 GUARD_WIDTH = 3.0
 RING_X0 = CENTRE_HALF + GUARD_WIDTH       # inner edge of ring N; ring P is drawn as its mirror image
-RING_WIDTH = 65.8
-OUTER = RING_X0 + RING_WIDTH
 
-# The input diodes set the ratio between the rings, so the two sit side by
-# side at the centre, mirror images like the rings, with each ring's bias NMOS
-# next out and a shorted dummy at each row end. Each diode stays one device of
-# the starving unit's width (1 um): split into 0.5 um fingers, the narrow-width
-# threshold shift made the mirror ratio fall at low current, which bent the
-# transfer curve. Each half is listed from the centre outward.
-NDUMMY = (0.5, 4.0, "VSS", "VSS", "VSS", "dummy")
-PDUMMY = (1.0, 4.0, "DVDD", "DVDD", "DVDD", "dummy")
+for sign in (-1, 1):
+    row("n", 0.0, sign, CENTRE_NMOS, centre=True)
+    row("p", 0.0, sign, CENTRE_PMOS, centre=True)
+
+# centre of each PMOS dummy, where the inputs leave on met3
+PDUMMY_X = span(CENTRE_PMOS[:-1]) + span(CENTRE_PMOS[-1:]) / 2
 
 
-def centre_half(ring):
-    nmos = [(1.0, 4.0, "VSS", "I" + ring, "I" + ring),
-            (0.5, 4.0, f"{ring}.VP", f"{ring}.VN", "VSS"),
-            NDUMMY]
-    # the diode PMOS of both bias branches, in the same way
-    pmos = [(1.0, 4.0, "DVDD", f"{ring}.VP", f"{ring}.VP"),
-            PDUMMY]
-    return nmos, pmos
-
-
-centre_reach = []
-for ring, sign in (("P", -1), ("N", 1)):
-    nmos, pmos = centre_half(ring)
-    centre_reach += [abs(row("n", 0.0, sign, nmos)), abs(row("p", 0.0, sign, pmos))]
-assert max(centre_reach) < CENTRE_HALF - 0.3, centre_reach
-
-
-def span(devices):
-    return sum(2 * slot_half(d[1], STAGE_OFFSET if d[5:] == ("stage",) else PIN_OFFSET)
-               for d in devices)
-
+# ---------------------------------------------------------------------------
+# Rings
 
 def ring_devices(ring):
     """Rows of one ring from its inner edge outward."""
@@ -275,6 +305,17 @@ def ring_devices(ring):
     def dev(width, length, left, gate, right, *option):
         return (width, length, net(left), net(gate), net(right)) + option
 
+    # The two fingers of a starving unit face each other (source, drain, then
+    # drain, source), so a unit reads the same in both rings although the
+    # rings are mirror images. The next device takes the drain over the second
+    # finger's source on met2.
+    def starving(kind, drain):
+        if kind == "n":
+            return [dev(MIRROR_W_N, MIRROR_L_N, "VSS", "VN", drain),
+                    dev(MIRROR_W_N, MIRROR_L_N, drain, "VN", "VSS")]
+        return [dev(MIRROR_W_P, MIRROR_L_P, "DVDD", "VP", drain),
+                dev(MIRROR_W_P, MIRROR_L_P, drain, "VP", "DVDD")]
+
     control_n = [
         dev(0.42, 0.5, "RDYB", "RDY", "VSS"),
         dev(0.42, 0.5, "VSS", "EN", "ENB"),
@@ -287,29 +328,29 @@ def ring_devices(ring):
         dev(0.42, 1.0, "DVDD", "EN", "VP"),
     ]
     # clock buffer beside stage 1, so that Y1 stays short
-    buffer_n = [dev(1.0, 4.0, "VSS", "VN", "NB"),
-                dev(0.42, 0.15, "NB", "Y1", "B1"),
-                dev(0.42, 0.15, "B1", "ENB", "VSS"),
-                dev(0.42, 0.5, "VSS", "B1", "B2"),
-                dev(1.2, 0.5, "VSS", "B2", "CK")]
-    buffer_p = [dev(2.0, 4.0, "DVDD", "VP", "PB"),
-                dev(0.42, 0.15, "PB", "Y1", "B1"),
-                dev(0.84, 0.5, "DVDD", "B1", "B2"),
-                dev(2.5, 0.5, "DVDD", "B2", "CK")]
+    buffer_n = starving("n", "NB") + [
+        dev(0.42, 0.15, "NB", "Y1", "B1"),
+        dev(0.42, 0.15, "B1", "ENB", "VSS"),
+        dev(0.42, 0.5, "VSS", "B1", "B2"),
+        dev(1.2, 0.5, "VSS", "B2", "CK")]
+    buffer_p = starving("p", "PB") + [
+        dev(0.42, 0.15, "PB", "Y1", "B1"),
+        dev(0.84, 0.5, "DVDD", "B1", "B2"),
+        dev(2.5, 0.5, "DVDD", "B2", "CK")]
     # stage 1, gated by EN
-    stages_n = [dev(1.0, 4.0, "VSS", "VN", "N1"),
-                dev(1.0, 0.15, "N1", "EN", "E1"),
-                dev(1.0, 1.0, "E1", "Y5", "Y1", "stage")]
-    stages_p = [dev(2.0, 4.0, "DVDD", "VP", "P1"),
-                dev(1.0, 1.0, "P1", "Y5", "Y1", "stage"),
-                dev(0.42, 1.0, "Y1", "EN", "DVDD")]
-    # stages 2 to 5: the starving units share one row and one orientation
+    stages_n = starving("n", "N1") + [
+        dev(1.0, 0.15, "N1", "EN", "E1"),
+        dev(1.0, 1.0, "E1", "Y5", "Y1", "stage")]
+    stages_p = starving("p", "P1") + [
+        dev(1.0, 1.0, "P1", "Y5", "Y1", "stage"),
+        dev(0.42, 1.0, "Y1", "EN", "DVDD")]
+    # stages 2 to 5: the starving fingers share one row and one orientation
     # with stage 1 and the buffer, so they see the same gradients and implants
     for stage in range(2, 6):
-        stages_n += [dev(1.0, 4.0, "VSS", "VN", f"N{stage}"),
-                     dev(1.0, 1.0, f"N{stage}", f"Y{stage - 1}", f"Y{stage}", "stage")]
-        stages_p += [dev(2.0, 4.0, "DVDD", "VP", f"P{stage}"),
-                     dev(1.0, 1.0, f"P{stage}", f"Y{stage - 1}", f"Y{stage}", "stage")]
+        stages_n += starving("n", f"N{stage}") + [
+            dev(1.0, 1.0, f"N{stage}", f"Y{stage - 1}", f"Y{stage}", "stage")]
+        stages_p += starving("p", f"P{stage}") + [
+            dev(1.0, 1.0, f"P{stage}", f"Y{stage - 1}", f"Y{stage}", "stage")]
 
     # buffer and stage 1 start at the same x in both rows
     lead = max(span(control_n), span(control_p))
@@ -319,11 +360,18 @@ def ring_devices(ring):
     return nmos, pmos
 
 
+# Ring N is drawn from its inner edge outward and ring P as its mirror image,
+# so that every device of one ring has its twin at the same height and
+# distance from the centre.
 FEED_WIDTH = 3.0
-FEED_ICTRL, FEED_VN = 1.0, 2.0
+FEED_VP, FEED_ICTRL, FEED_VN = 0.0, 1.0, 2.0
+RING_ROWS = {ring: ring_devices(ring) for ring in ("P", "N")}
+RING_WIDTH = round_up(FEED_WIDTH + max(span(rows) for rows in RING_ROWS["N"]) + 0.7, 0.1)
+OUTER = RING_X0 + RING_WIDTH
+
 ring_extent = []
 for ring, sign in (("P", -1), ("N", 1)):
-    nmos, pmos = ring_devices(ring)
+    nmos, pmos = RING_ROWS[ring]
     start = sign * (RING_X0 + FEED_WIDTH)
     n_end = row("n", start, sign, nmos)
     p_end = row("p", start, sign, pmos)
@@ -399,9 +447,10 @@ for sign in (-1, 1):
 
 
 # ---------------------------------------------------------------------------
-# Filters, mirror images about the centre below their own ring: res_high_po in
-# straight legs joined in series on li (a bend would read 2 w longer), and the
-# MIM beside it with its bottom plate on VSS.
+# Filters, mirror images about the centre below their own ring, so both have
+# the same leg direction and distance from the centre: res_high_po in straight
+# legs joined in series on li (a bend would read 2 w longer), and the MIM
+# beside it with its bottom plate on VSS.
 
 LEGS, LEG_L, LEG_W, LEG_PITCH = 20, 25.5, 0.35, 0.83   # 20 x 25.5 = 510 um
 HEAD = 2.08
@@ -445,13 +494,14 @@ def filter_pair(ring, sign):
     via1(x_last, VN_Y)
     box(M2, gx(FEED_VN), VN_Y - 0.15, gx(ISLAND_X), VN_Y + 0.15)
 
-    # feed columns on met3 up into the channel
+    # feed columns on met3 up into the channel, for ring N on to its centre tracks
     for net, local, y in ((ictrl, FEED_ICTRL, ICTRL_Y), (vn, FEED_VN, VN_Y)):
         x = gx(local)
         via2(x, y)
-        box(M3, x - 0.17, y, x + 0.17, track_y(net))
-        via2(x, track_y(net))
-        stubs.setdefault(net, []).append(x)
+        box(M3, x - 0.17, y, x + 0.17, max(track_y(net), track_y(net, True)))
+        for track in {track_of(net), track_of(net, True)}:
+            via2(x, TRACK_Y0 + TRACK_PITCH * track)
+            stubs.setdefault((net, track), []).append(x)
 
     # MIM: top plate (VN) through via3 and a met4 strap to a met3 island, bottom
     # plate up under the VSS rail with via stacks
@@ -480,6 +530,13 @@ def filter_pair(ring, sign):
 filter_pair("P", -1)
 filter_pair("N", 1)
 
+# ring N's VP steps to its centre track on met3 in the feed gap
+step_x = RING_X0 + FEED_VP
+box(M3, step_x - 0.17, track_y("N.VP"), step_x + 0.17, track_y("N.VP", True))
+for track in (track_of("N.VP"), track_of("N.VP", True)):
+    via2(step_x, TRACK_Y0 + TRACK_PITCH * track)
+    stubs.setdefault(("N.VP", track), []).append(step_x)
+
 
 # ---------------------------------------------------------------------------
 # Channel tracks, local joins and ports
@@ -489,33 +546,43 @@ filter_pair("N", 1)
 PORT_X = RING_OUT + 2.5
 PORT_Y = GUARD_TOP + 2.0
 side_ports = {"P.CK": -1, "N.CK": 1}
-top_ports = {"IP": -11.5, "EN": -13.5, "IN": 11.5, "RDY": 13.5}
+top_ports = {"IP": -(PDUMMY_X - 1.0), "EN": -(PDUMMY_X + 1.0),
+             "IN": PDUMMY_X - 1.0, "RDY": PDUMMY_X + 1.0}
 for net, x in top_ports.items():
     assert all(abs(x - column) > 0.7 for column in columns_m3), net
-    via2(x, track_y(net))
-    box(M3, x - 0.17, track_y(net), x + 0.17, PORT_Y)
-    stubs[net].append(x)
+    via2(x, track_y(net, True))
+    box(M3, x - 0.17, track_y(net, True), x + 0.17, PORT_Y)
+    stubs[net, track_of(net, True)].append(x)
 
 spans = {}
-for net, xs in stubs.items():
+for (net, track), xs in stubs.items():
     lo, hi = min(xs), max(xs)
     if net in side_ports:
         lo, hi = (-PORT_X, hi) if side_ports[net] < 0 else (lo, PORT_X)
-    spans[net] = (lo, hi)
-    y = track_y(net)
+    spans[net, track] = (lo, hi)
+    y = TRACK_Y0 + TRACK_PITCH * track
     box(M2, lo - 0.16, y - 0.07, hi + 0.16, y + 0.07)
-    assert track_of(net) < TRACK_COUNT
+    assert track < TRACK_COUNT
 
 for a in spans:
     for b in spans:
-        if a < b and track_of(a) == track_of(b):
+        if a < b and a[1] == b[1]:
             (a1, a2), (b1, b2) = spans[a], spans[b]
             assert a2 + 0.8 < b1 or b2 + 0.8 < a1, (a, b)
 
 for net, pins in joins.items():
-    assert len(pins) == 2, (net, pins)
-    (xa, ya), (xb, yb) = pins
-    box(M1, min(xa, xb), min(ya, yb) - 0.16, max(xa, xb), max(ya, yb) + 0.16)
+    assert len(pins) >= 2, (net, pins)
+    if len(pins) == 2:
+        (xa, ya), (xb, yb) = pins
+        box(M1, min(xa, xb), min(ya, yb) - 0.16, max(xa, xb), max(ya, yb) + 0.16)
+        continue
+    # a starving unit's drain, over its second finger's source
+    bar = pins[0][1]
+    xs = [x for x, _ in pins]
+    box(M2, min(xs) - 0.16, bar - 0.16, max(xs) + 0.16, bar + 0.16)
+    for x, y in pins:
+        via1(x, y)
+        box(M2, x - 0.16, min(y, bar) - 0.16, x + 0.16, max(y, bar) + 0.16)
 
 for net, side in side_ports.items():
     label(M2, side * (PORT_X - 0.2), track_y(net), "CK" + net[0])
@@ -524,5 +591,18 @@ for net, x in top_ports.items():
 label(M1, 0.0, sum(DVDD_RAIL) / 2, "DVDD")
 label(M1, 0.0, sum(VSS_RAIL) / 2, "VSS")
 
-os.makedirs(os.path.dirname(OUT) or ".", exist_ok=True)
+# lower-left corner at the origin, where a block is placed from
+corner = top.bbox().p1
+top.transform(db.Trans(-corner.x, -corner.y))
+
+PINS = {
+    "IP": ("INPUT", "ANALOG"), "IN": ("INPUT", "ANALOG"),
+    "EN": ("INPUT", "SIGNAL"), "RDY": ("INPUT", "SIGNAL"),
+    "CKP": ("OUTPUT", "CLOCK"), "CKN": ("OUTPUT", "CLOCK"),
+    "DVDD": ("INOUT", "POWER"), "VSS": ("INOUT", "GROUND"),
+}
+
+for path in (OUT, LEF_OUT):
+    os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
 layout.write(OUT)
+lef.write(top, PINS, LEF_OUT)
