@@ -22,61 +22,71 @@ XPrdy RDYB RDY DVDD DVDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.121
 XNrdy RDYB RDY VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, low leakage
 
 * PMOS starving bias
-XNba VP VN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1:1 with the input, so the PMOS bias branch carries the whole ring current
-XNbb VP VN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1:1 with the input, so the PMOS bias branch carries the whole ring current
+* Each stage has three PMOS starving fingers to the two of XPba and XPbb, so the
+* PMOS side carries 1.5 times the ring current. With equal currents the slow
+* ring at 0.2 uA (ff, 85 C) started from its DC point into a small-swing mode
+* near 20 MHz that the buffer missed.
+XNba VP VN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1:1 with the input diode, so the PMOS bias branch carries the whole ring current
+XNbb VP VN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1:1 with the input diode, so the PMOS bias branch carries the whole ring current
 XPba VP VP DVDD DVDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ input finger of the PMOS mirror, long for matching
 XPbb VP VP DVDD DVDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ input finger of the PMOS mirror, long for matching
 XPup VP EN DVDD DVDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long to keep its leakage low
 
 * stage 1, gated by EN
-XPs1a P1 VP DVDD DVDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ starving finger, 1:1 with XPba and XPbb
-XPs1b P1 VP DVDD DVDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ starving finger, 1:1 with XPba and XPbb
+XPs1a P1 VP DVDD DVDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one of three starving fingers, 1.5 times the bias PMOS
+XPs1b P1 VP DVDD DVDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one of three starving fingers, 1.5 times the bias PMOS
+XPs1c P1 VP DVDD DVDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one of three starving fingers, 1.5 times the bias PMOS
 XPw1 Y1 Y5 P1 DVDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate area sets the stage delay
 XNw1 Y1 Y5 E1 VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate area sets the stage delay
 XNe1 E1 EN N1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ enable, short to add little
-XNs1a N1 VN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ starving finger, 1:1 with XNda and XNdb
-XNs1b N1 VN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ starving finger, 1:1 with XNda and XNdb
+XNs1a N1 VN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one of two starving fingers, 1:1 with the input diode
+XNs1b N1 VN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one of two starving fingers, 1:1 with the input diode
 XPe1 Y1 EN DVDD DVDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds Y1 high when stopped
 
 * stage 2
-XPs2a P2 VP DVDD DVDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ starving finger, 1:1 with XPba and XPbb
-XPs2b P2 VP DVDD DVDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ starving finger, 1:1 with XPba and XPbb
+XPs2a P2 VP DVDD DVDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one of three starving fingers, 1.5 times the bias PMOS
+XPs2b P2 VP DVDD DVDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one of three starving fingers, 1.5 times the bias PMOS
+XPs2c P2 VP DVDD DVDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one of three starving fingers, 1.5 times the bias PMOS
 XPw2 Y2 Y1 P2 DVDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate area sets the stage delay
 XNw2 Y2 Y1 N2 VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate area sets the stage delay
-XNs2a N2 VN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ starving finger, 1:1 with XNda and XNdb
-XNs2b N2 VN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ starving finger, 1:1 with XNda and XNdb
+XNs2a N2 VN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one of two starving fingers, 1:1 with the input diode
+XNs2b N2 VN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one of two starving fingers, 1:1 with the input diode
 
 * stage 3
-XPs3a P3 VP DVDD DVDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ starving finger, 1:1 with XPba and XPbb
-XPs3b P3 VP DVDD DVDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ starving finger, 1:1 with XPba and XPbb
+XPs3a P3 VP DVDD DVDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one of three starving fingers, 1.5 times the bias PMOS
+XPs3b P3 VP DVDD DVDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one of three starving fingers, 1.5 times the bias PMOS
+XPs3c P3 VP DVDD DVDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one of three starving fingers, 1.5 times the bias PMOS
 XPw3 Y3 Y2 P3 DVDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate area sets the stage delay
 XNw3 Y3 Y2 N3 VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate area sets the stage delay
-XNs3a N3 VN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ starving finger, 1:1 with XNda and XNdb
-XNs3b N3 VN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ starving finger, 1:1 with XNda and XNdb
+XNs3a N3 VN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one of two starving fingers, 1:1 with the input diode
+XNs3b N3 VN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one of two starving fingers, 1:1 with the input diode
 
 * stage 4
-XPs4a P4 VP DVDD DVDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ starving finger, 1:1 with XPba and XPbb
-XPs4b P4 VP DVDD DVDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ starving finger, 1:1 with XPba and XPbb
+XPs4a P4 VP DVDD DVDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one of three starving fingers, 1.5 times the bias PMOS
+XPs4b P4 VP DVDD DVDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one of three starving fingers, 1.5 times the bias PMOS
+XPs4c P4 VP DVDD DVDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one of three starving fingers, 1.5 times the bias PMOS
 XPw4 Y4 Y3 P4 DVDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate area sets the stage delay
 XNw4 Y4 Y3 N4 VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate area sets the stage delay
-XNs4a N4 VN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ starving finger, 1:1 with XNda and XNdb
-XNs4b N4 VN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ starving finger, 1:1 with XNda and XNdb
+XNs4a N4 VN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one of two starving fingers, 1:1 with the input diode
+XNs4b N4 VN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one of two starving fingers, 1:1 with the input diode
 
 * stage 5
-XPs5a P5 VP DVDD DVDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ starving finger, 1:1 with XPba and XPbb
-XPs5b P5 VP DVDD DVDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ starving finger, 1:1 with XPba and XPbb
+XPs5a P5 VP DVDD DVDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one of three starving fingers, 1.5 times the bias PMOS
+XPs5b P5 VP DVDD DVDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one of three starving fingers, 1.5 times the bias PMOS
+XPs5c P5 VP DVDD DVDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one of three starving fingers, 1.5 times the bias PMOS
 XPw5 Y5 Y4 P5 DVDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate area sets the stage delay
 XNw5 Y5 Y4 N5 VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate area sets the stage delay
-XNs5a N5 VN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ starving finger, 1:1 with XNda and XNdb
-XNs5b N5 VN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ starving finger, 1:1 with XNda and XNdb
+XNs5a N5 VN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one of two starving fingers, 1:1 with the input diode
+XNs5b N5 VN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one of two starving fingers, 1:1 with the input diode
 
 * output buffer
-XPsba PB VP DVDD DVDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ starving finger, the starved first stage bounds the crowbar current
-XPsbb PB VP DVDD DVDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ starving finger, the starved first stage bounds the crowbar current
+XPsba PB VP DVDD DVDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one of three starving fingers, 1.5 times the bias PMOS, bounds the crowbar current
+XPsbb PB VP DVDD DVDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one of three starving fingers, 1.5 times the bias PMOS, bounds the crowbar current
+XPsbc PB VP DVDD DVDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one of three starving fingers, 1.5 times the bias PMOS, bounds the crowbar current
 XPwb B1 Y1 PB DVDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, light load on Y1
 XNwb B1 Y1 NB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, light load on Y1
-XNsba NB VN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ starving finger, 1:1 with XNda and XNdb
-XNsbb NB VN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ starving finger, 1:1 with XNda and XNdb
+XNsba NB VN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one of two starving fingers, 1:1 with the input diode
+XNsbb NB VN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one of two starving fingers, 1:1 with the input diode
 XNhb B1 ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds B1 low when stopped
 XPb2 B2 B1 DVDD DVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ L=0.5 keeps the power-down leakage at ff, 85 C in pA
 XNb2 B2 B1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off in power-down, so L=0.5 for leakage

@@ -249,6 +249,7 @@ def round_up(value, step):
 
 MIRROR_W_N, MIRROR_L_N = 1.0, 4.0
 MIRROR_W_P, MIRROR_L_P = 2.0, 4.0
+STARVING_FINGERS_N, STARVING_FINGERS_P = 2, 3      # per stage, against two fingers in each bias device
 
 
 # ---------------------------------------------------------------------------
@@ -305,16 +306,17 @@ def ring_devices(ring):
     def dev(width, length, left, gate, right, *option):
         return (width, length, net(left), net(gate), net(right)) + option
 
-    # The two fingers of a starving unit face each other (source, drain, then
-    # drain, source), so a unit reads the same in both rings although the
-    # rings are mirror images. The next device takes the drain over the second
-    # finger's source on met2.
+    # Neighbouring fingers of a starving unit face each other (source, drain,
+    # then drain, source), so a two-finger unit reads the same in both rings
+    # although the rings are mirror images. The drain reaches the next device
+    # over the fingers' sources on met2.
     def starving(kind, drain):
         if kind == "n":
-            return [dev(MIRROR_W_N, MIRROR_L_N, "VSS", "VN", drain),
-                    dev(MIRROR_W_N, MIRROR_L_N, drain, "VN", "VSS")]
-        return [dev(MIRROR_W_P, MIRROR_L_P, "DVDD", "VP", drain),
-                dev(MIRROR_W_P, MIRROR_L_P, drain, "VP", "DVDD")]
+            size, supply, gate, count = (MIRROR_W_N, MIRROR_L_N), "VSS", "VN", STARVING_FINGERS_N
+        else:
+            size, supply, gate, count = (MIRROR_W_P, MIRROR_L_P), "DVDD", "VP", STARVING_FINGERS_P
+        return [dev(*size, supply, gate, drain) if finger % 2 == 0 else dev(*size, drain, gate, supply)
+                for finger in range(count)]
 
     control_n = [
         dev(0.42, 0.5, "RDYB", "RDY", "VSS"),
@@ -338,25 +340,29 @@ def ring_devices(ring):
         dev(0.84, 0.5, "DVDD", "B1", "B2"),
         dev(2.5, 0.5, "DVDD", "B2", "CK")]
     # stage 1, gated by EN
-    stages_n = starving("n", "N1") + [
-        dev(1.0, 0.15, "N1", "EN", "E1"),
-        dev(1.0, 1.0, "E1", "Y5", "Y1", "stage")]
-    stages_p = starving("p", "P1") + [
-        dev(1.0, 1.0, "P1", "Y5", "Y1", "stage"),
-        dev(0.42, 1.0, "Y1", "EN", "DVDD")]
+    stages = [(starving("n", "N1") + [dev(1.0, 0.15, "N1", "EN", "E1"),
+                                      dev(1.0, 1.0, "E1", "Y5", "Y1", "stage")],
+               starving("p", "P1") + [dev(1.0, 1.0, "P1", "Y5", "Y1", "stage"),
+                                      dev(0.42, 1.0, "Y1", "EN", "DVDD")])]
     # stages 2 to 5: the starving fingers share one row and one orientation
     # with stage 1 and the buffer, so they see the same gradients and implants
     for stage in range(2, 6):
-        stages_n += starving("n", f"N{stage}") + [
-            dev(1.0, 1.0, f"N{stage}", f"Y{stage - 1}", f"Y{stage}", "stage")]
-        stages_p += starving("p", f"P{stage}") + [
-            dev(1.0, 1.0, f"P{stage}", f"Y{stage - 1}", f"Y{stage}", "stage")]
+        node, before, after = f"{stage}", f"Y{stage - 1}", f"Y{stage}"
+        stages.append((starving("n", "N" + node) + [dev(1.0, 1.0, "N" + node, before, after, "stage")],
+                       starving("p", "P" + node) + [dev(1.0, 1.0, "P" + node, before, after, "stage")]))
 
-    # buffer and stage 1 start at the same x in both rows
-    lead = max(span(control_n), span(control_p))
-    after = lead + max(span(buffer_n), span(buffer_p))
-    nmos = control_n + [lead - span(control_n)] + buffer_n + [after - lead - span(buffer_n)] + stages_n
-    pmos = control_p + [lead - span(control_p)] + buffer_p + [after - lead - span(buffer_p)] + stages_p
+    # Every group starts at the same x in both rows. The shorter row of a
+    # stage leaves its gap ahead of the starving fingers, so that the stage's
+    # inverter pair lines up and its Y tracks stay short.
+    nmos, pmos = [], []
+    for index, (group_n, group_p) in enumerate([(control_n, control_p), (buffer_n, buffer_p)] + stages):
+        width = max(span(group_n), span(group_p))
+        if index < 2:
+            nmos += group_n + [width - span(group_n)]
+            pmos += group_p + [width - span(group_p)]
+        else:
+            nmos += [width - span(group_n)] + group_n
+            pmos += [width - span(group_p)] + group_p
     return nmos, pmos
 
 

@@ -50,7 +50,7 @@ The curves below are from the same CI run, drawn by doc/plots.py from its run fo
 On a fresh machine with the tools of the chip image (ngspice 45, Verilator, Icarus Verilog, Yosys and OpenROAD with the OpenROAD flow scripts in $FLOW_HOME, KLayout's Python module, Magic and netgen, signoff, the SKY130 PDK under $PDK_ROOT):
 
 ```
-make layout      # draws the ring pair into build/layout/cco.gds
+make layout      # draws the ring pair into build/layout/cco.gds, with its LEF
 make chan        # the whole channel at the typical corner, printing its codes
 make test        # co-simulation library, layout, pytest, every signoff configuration and the results table
 make crossings   # every block's shortest testbench at the crossings of the ranges (outside CI)

@@ -117,7 +117,17 @@ conv was checked by its own testbench in Icarus against a reference model that c
 
 ## Layout
 
-The drawn core is the ring pair with its input diodes, starving mirrors, filters and clock buffers (9222.6 um2). The two rings are mirror images side by side, their input diodes and bias branches sit side by side at the centre with dummies at the row ends, and a substrate guard ring surrounds each ring and the core. Magic extracts 86 devices and 469 fF of wiring capacitance, which makes the rings about 35% slower than the schematic at the same current.
+The drawn core is the ring pair with its input diodes, starving mirrors, filters and clock buffers (16,248 um2). Every mirror is drawn in fingers of one size, 1 um wide for NMOS and 2 um for PMOS, both 4 um long. The two rings are mirror images side by side, each with its filter below it. At the centre, the rings' input diodes and bias branches are common-centroid, P N N P for the diodes and the bias PMOS and N P P N for the bias NMOS, with shorted dummies at the row ends. A substrate guard ring surrounds each ring and the core. The schematic has 128 devices (124 transistors, two resistors and two MIM capacitors). Magic extracts them with the four dummies and 697 fF of wiring capacitance, which makes the rings about 40% slower than the schematic at the same current (8.38 against 14.49 MHz at 1.4 uA in the core testbench at tt).
+
+`make layout` also writes the LEF abstract (build/layout/cco.lef, CLASS BLOCK, 309.92 by 52.425 um, lower-left corner at the origin), which signoff's lef check compares with the layout. All other metal is listed as obstruction.
+
+| Pin | Layer | Direction | Use | Place |
+|---|---|---|---|---|
+| IP, IN | met3 | input | analog | top edge |
+| EN, RDY | met3 | input | signal | top edge |
+| CKP, CKN | met2 | output | clock | left and right edge |
+| DVDD | met1 | inout | power | rail along the PMOS rows |
+| VSS | met1 | inout | ground | rail along the NMOS rows, joined to the guard ring |
 
 ![layout](cco_layout.png)
 
