@@ -104,4 +104,5 @@ MISMATCH_RUN ?= `make mismatch` on the schematic of commit $(shell git rev-parse
 .PHONY: mismatch
 mismatch:
 	-python3 -m mismatch.study --jobs 8 --out build/mismatch
-	python3 -m mismatch.table build/mismatch/results.json --run "$(MISMATCH_RUN)" > doc/mismatch.md
+	python3 -m mismatch.table "$(MISMATCH_RUN)=build/mismatch/results.json" > build/mismatch/table.md
+	@cat build/mismatch/table.md

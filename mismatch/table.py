@@ -1,7 +1,9 @@
 # SPDX-License-Identifier: Apache-2.0
 """Writes the mismatch table (doc/mismatch.md) from the results of mismatch/study.py.
 
-    python3 -m mismatch.table RESULTS.json --run "NAME OF THE RUN" > doc/mismatch.md
+    python3 -m mismatch.table "NAME OF THE RUN=RESULTS.json" [...] > doc/mismatch.md
+
+Each run gets its own section, in the order given.
 """
 
 import argparse
@@ -33,34 +35,19 @@ def group_rows(results, kind):
     return rows
 
 
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("results")
-    parser.add_argument("--run", required=True, help="the run that made the results, as the table names it")
-    args = parser.parse_args()
-    with open(args.results) as handle:
-        results = json.load(handle)
-
-    out = sys.stdout
-    out.write("<!-- Written by mismatch/table.py from the results of mismatch/study.py; do not edit. -->\n")
-    out.write("# Mismatch by device group\n\n")
-    out.write(f"Schematic figures at tt from {args.run}. Each group's devices draw their own threshold "
-              "mismatch over the same 8 fixed seeds while every other device stays nominal. "
-              "INL and offset are the transfer testbench's figures (end-point fit over +-1.2 uA, offset "
-              "referred to the input). The sigma is taken over the 8 seeds.\n\n")
-
-    nominal = results["runs"]
+def section(out, run, results):
+    out.write(f"## {run}\n\n")
     for kind in ("core", "steer"):
         rows = group_rows(results, kind)
         if not rows:
             continue
-        out.write(f"## {BENCHES[kind][0].upper() + BENCHES[kind][1:]}\n\n")
-        base = nominal.get(f"nominal/{kind}")
+        out.write(f"{BENCHES[kind][0].upper() + BENCHES[kind][1:]}.")
+        base = results["runs"].get(f"nominal/{kind}")
         if base:
-            out.write(f"Nominal: span {base['span_mhz']:.3f} MHz, INL {base['inl_pct']:.3f}%, "
-                      f"offset {base['offset_na']:.1f} nA.\n\n")
-        out.write("| Group | Devices | Seeds | INL max (%) | INL mean (%) | Offset sigma (nA) | Span mean (MHz) "
-                  "| Span sigma (MHz) |\n|---|---|---|---|---|---|---|---|\n")
+            out.write(f" Nominal: span {base['span_mhz']:.3f} MHz, INL {base['inl_pct']:.3f}%, "
+                      f"offset {base['offset_na']:.1f} nA.")
+        out.write("\n\n| Group | Devices | Seeds | INL max (%) | INL mean (%) | Offset sigma (nA) "
+                  "| Span mean (MHz) | Span sigma (MHz) |\n|---|---|---|---|---|---|---|---|\n")
         for group, what, seeds, inl_max, inl_mean, offset_sigma, span_mean, span_sigma in rows:
             out.write(f"| {group} | {what} | {seeds} | {inl_max:.3f} | {inl_mean:.3f} | {offset_sigma:.1f} "
                       f"| {span_mean:.3f} | {span_sigma:.3f} |\n")
@@ -68,9 +55,8 @@ def main():
 
     checks = sorted((name, r) for name, r in results["runs"].items() if r["kind"] == "transfer")
     if checks:
-        out.write("## Short testbenches against transfer\n\n")
-        out.write("The same draws run through the transfer testbench (schematic core). Each row gives the "
-                  "short testbench's figure and then transfer's.\n\n")
+        out.write("The same draws through the transfer testbench (schematic core), as the short "
+                  "testbench's figure and then transfer's:\n\n")
         out.write("| Group | Seed | INL (%) | Offset (nA) | Span (MHz) |\n|---|---|---|---|---|\n")
         for name, run in checks:
             short = results["runs"].get(f"{run['group']}/seed{run['seed']}")
@@ -82,10 +68,35 @@ def main():
         out.write("\n")
 
     if results.get("failed"):
-        out.write("## Runs without a figure\n\n")
+        out.write("Runs without a figure:\n\n")
         for line in results["failed"]:
             out.write(f"- {line}\n")
         out.write("\n")
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("runs", nargs="+", help="NAME=RESULTS.json, the run as the table names it")
+    args = parser.parse_args()
+    sets = []
+    for item in args.runs:
+        run, _, path = item.rpartition("=")
+        if not run or not path:
+            parser.error(f"{item}: NAME=RESULTS.json expected")
+        with open(path) as handle:
+            sets.append((run, json.load(handle)))
+
+    out = sys.stdout
+    out.write("<!-- Written by mismatch/table.py from the results of mismatch/study.py; do not edit. -->\n")
+    out.write("# Mismatch by device group\n\n")
+    out.write("Schematic figures at tt. Each group's devices draw their own threshold mismatch over the "
+              "same 8 fixed seeds while every other device stays nominal. INL and offset are the transfer "
+              "testbench's figures (end-point fit over +-1.2 uA, offset referred to the input), and the "
+              "sigma is taken over the 8 seeds. The ring groups run on the ring pair alone, the steer "
+              "groups as operating points of the whole channel whose ring currents go through the "
+              "nominal ring curve; two seeds of each also run the whole transfer testbench.\n\n")
+    for run, results in sets:
+        section(out, run, results)
     return 0
 
 

@@ -199,3 +199,19 @@ After the testbench change above, each attempt was run with `signoff sim signoff
 Two further changes were tried in short decks of the first 40 us after release at tt, and not kept. A capacitor that cancels VCAS's droop at WEN left V_cell's excursion unchanged (note above). op2's XMdrive narrowed from 12 to 8 um, which presets G 25 mV higher, cut V_cell's excursion at -1.2 uA from 1.54 to 1.16 mV but raised it at +1.2 uA from 1.00 to 1.26 mV, so the worse polarity barely moved.
 
 What sets the figure now is the WE loop's own step at WEN. The charge that reaches Cdl before op2 and Ms take the new current (1 to 1.5 pC, most of it in the first 3 us) comes back through Rs Cdl, and the WE current undershoots by 50 to 110 nA near 20 us after WEN, which leaves the 6 nA band only 36 to 38 us after WEN. A Cc below 1.1 pF leaves under 45 degrees at the largest Ms current at ff, so meeting 40 us needs a faster op2 at the step (more output current or a class-AB output stage) within the power budget.
+
+## ring: narrow bias NMOS bent each ring's curve
+Each ring's PMOS bias NMOS (XNb) was a 0.5 um device at half the input diode's current. Its narrow-width threshold shift took the PMOS starving current down against the NMOS one at low ring current, so the ring's frequency per current fell 13% from 1.4 to 0.2 uA (schematic ring curve of the mismatch study), and that curvature is what a mismatched pair no longer cancels. With XNb at the diode's width the fall was 6%, and the INL that the ring curve alone gives dropped from 0.31 to 0.16% (schematic). Every finger of each ring mirror now has one width and one current.
+
+## ring: mirrors at L = 8 um
+Lengthening every ring mirror device from 4 to 8 um, to cut their mismatch, raised the ring's frequency per current by half at the top of the range and made the INL of the ring curve alone 0.65% (schematic, against 0.16% at L = 4 um). The longer starving devices need more V_GS and leave the delay devices less headroom, so the stage is no longer starved alike at every current. The mirrors stay at L = 4 um and gain area through fingers instead.
+
+## steer: mirror mismatch set the offset
+The group study put 59 nA of offset sigma on steer's PMOS mirrors (w=2 l=4 at 0.4 uA a unit) and 45 nA on the Ms family (w=5 l=4), against 32 nA for the whole ring pair (schematic, 8 seeds). Both run in moderate inversion, where a threshold step of a few mV is several percent of current. In strong inversion the current error of a unit falls with 1/L whatever its width (trial widths of 2.5, 5 and 10 um at L = 8 um all gave 25 nA for the Ms family), so both groups went to L = 16 um: 14 nA each. At ff with both supplies low the longer Ms then kept only 4.5 mV of V_DS margin at its largest current, and the N input mirror 79 mV. bias's Rx went from 2.1 to 3.2 Mohm (VCAS up by about 0.2 V) and steer's XRb from 1.1 to 1.5 Mohm (0.6 V of V_SD for each mirror unit), and the least margin at the crossings is now 149 mV (XPcg, ff with low supplies).
+The kit's 5 V FET models stop at L = 20 um, so a 32 um unit does not simulate.
+
+## steer: the long Ms slowed the WE step
+With the Ms family at w=5 l=16 its gate area grew fourfold and the gate swing for the same current range grew, so op2 takes longer to move G at WEN. V_cell's excursion after WEN went from 1.9 to 5.0 mV at -1.2 uA and the wake at tt from 40.7 to 47.6 us, inside the 100 us of the wake row but further from the 40 us target.
+
+## ring: small-swing mode with equal PMOS and NMOS starving currents
+With every ring mirror 1:1, the slow ring at 0.2 uA (ff, 85 C) started from its DC point into an oscillation of about 20 MHz with Y between 0.45 and 1.3 V, which the clock buffer did not follow, so core_span at ff had no value on the extracted core. Started from an EN edge the same ring runs at full swing, so it is a second stable state. Schematic sweeps of one ring show the mode only with the PMOS side carrying about 0.85 to 1.0 times the NMOS current; the earlier design sat at about 1.25 through the narrow bias NMOS. Each stage now has three PMOS starving fingers to the two of the bias PMOS (1.5 times the ring current). core_span is 14.38, 13.68 and 12.98 MHz at tt, ss and ff, and the transfer curve straightened from 0.24 to 0.08% INL at tt. The price is about 3.5 uW more in cco.
