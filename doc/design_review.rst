@@ -178,13 +178,13 @@ run.
    * - F11
      - Interdigitating the two rings' input diodes and bias branches needs each split into fingers. Split into 0.5 um fingers, their narrow-width threshold shift against the 1 um starving units raised INL to 0.9%.
      - degrades matching
-     - Every finger of a mirror now has one size (w=1 l=4 for NMOS, w=2 l=4 for PMOS) and one current. Each ring's input diode, bias NMOS and bias PMOS are two such fingers, common-centroid with the other ring's at the centre (P N N P, N P P N and P N N P) with shorted dummies at the row ends, and every starving unit is repeated fingers of the same size.
+     - Every finger of a mirror now has one size (w=1 l=4 for NMOS, w=2 l=4 for PMOS) and one current. Each ring's input diode, bias NMOS and bias PMOS are two such fingers (in series for the two bias devices), common-centroid with the other ring's at the centre (P N N P, N P P N and P N N P) with shorted dummies at the row ends, and every starving unit is repeated fingers of the same size.
      - LVS and core_span on the extracted core, cco.toml, CI. transfer at tt (signoff sim, before F12): 0.24% INL.
    * - F12
      - With equal PMOS and NMOS starving currents, the slow ring at 0.2 uA (ff, 85 C) started from its DC point into a small-swing mode near 20 MHz, which the clock buffer did not follow, so core_span at ff had no value. Schematic runs of one ring put the mode between PMOS to NMOS current ratios of about 0.85 and 1.0.
      - would block core_span
-     - Each stage has three PMOS starving fingers to the two of the bias PMOS, so the PMOS side carries 1.5 times the ring current, well clear of that window. The transfer curve also straightened, from 0.24% to 0.08% INL at tt.
-     - core_span at tt, ss and ff on the extracted core, cco.toml, CI. transfer at tt with the mirrors 1:1 and 1.5:1 (signoff sim).
+     - Each stage has three PMOS starving fingers to the two of the bias PMOS, so the PMOS side carries 1.5 times the ring current, well clear of that window. The transfer curve also straightened, from 0.24% to 0.08% INL at tt. The bias NMOS and bias PMOS were then made two-finger stacks, which cut the bias branch from the whole ring current to about a quarter and cco from 12.1 to 9.8 uW at tt. One starving PMOS finger carries about twice the stack's current, and the stage ratio reads 1.38 to 1.41 from 0.2 to 1.4 uA at tt and ff (schematic).
+     - core_span at tt, ss and ff on the extracted core, cco.toml, CI. transfer at tt with the mirrors 1:1 and 1.5:1 and with the stacks (signoff sim). Stage ratio from bench/ring_bias.toml.
 
 Review of the model and the logic
 ---------------------------------

@@ -115,8 +115,9 @@ TRACKS = {
 SUPPLIES = ("VSS", "DVDD")
 
 # Both rings' bias nets cross the centre block, so ring N's run there on tracks
-# of their own and step to the ring's tracks in the feed gap beside ring N.
-CENTRE_TRACKS = {"N.VP": 3, "N.VN": 4, "IN": 5}
+# of their own and step to the ring's tracks in the feed gap beside ring N. The
+# inner nodes of the PMOS bias stacks take two tracks that are free there.
+CENTRE_TRACKS = {"N.VP": 3, "N.VN": 4, "IN": 5, "P.PSTACK": 7, "N.PSTACK": 9}
 
 
 def track_of(net, centre=False):
@@ -195,7 +196,7 @@ def terminal(kind, net, x, y, centre=False):
         edge = rail[1] if y > rail[1] else rail[0]
         box(M1, x - 0.13, y, x + 0.13, edge)
         return
-    if track_of(net) is None:
+    if track_of(net, centre) is None:
         joins.setdefault(net, []).append((x, y))
         return
     ty = track_y(net, centre)
@@ -258,8 +259,8 @@ STARVING_FINGERS_N, STARVING_FINGERS_P = 2, 3      # per stage, against two fing
 # The two diode fingers of each ring are common-centroid with the other
 # ring's (P N N P), and so are the bias NMOS fingers (N P P N) and the bias
 # PMOS fingers (P N N P). A shorted dummy closes each row end. Each half is
-# listed from the centre outward and the other half is its mirror image, so
-# every ring has one finger of each device facing either way.
+# listed from the centre outward and drawn as a mirror image, so every ring has
+# one finger of each device facing either way.
 NDUMMY = (MIRROR_W_N, MIRROR_L_N, "VSS", "VSS", "VSS", "dummy")
 PDUMMY = (MIRROR_W_P, MIRROR_L_P, "DVDD", "DVDD", "DVDD", "dummy")
 
@@ -268,27 +269,42 @@ def diode(ring):
     return (MIRROR_W_N, MIRROR_L_N, "VSS", "I" + ring, "I" + ring)
 
 
-def bias_n(ring):
-    return (MIRROR_W_N, MIRROR_L_N, f"{ring}.VP", f"{ring}.VN", "VSS")
+# Both bias devices are stacks of two fingers, and each ring has the upper
+# finger of each stack in its own half and the lower one in the other. The
+# pins of the PMOS fingers are ordered so that the two met3 columns that meet
+# across a slot edge are never of two nets.
+def stack_n(ring, finger):
+    outer = f"{ring}.VP" if finger == "upper" else "VSS"
+    return (MIRROR_W_N, MIRROR_L_N, f"{ring}.NSTACK", f"{ring}.VN", outer)
 
 
-def bias_p(ring):
-    return (MIRROR_W_P, MIRROR_L_P, "DVDD", f"{ring}.VP", f"{ring}.VP")
+def stack_p(ring, inner, outer):
+    return (MIRROR_W_P, MIRROR_L_P, inner, f"{ring}.VP", outer)
 
 
-CENTRE_NMOS = [diode("N"), diode("P"), bias_n("P"), bias_n("N"), NDUMMY]
-CENTRE_PMOS = [bias_p("N"), bias_p("P"), PDUMMY]
+CENTRE_NMOS = {
+    1: [diode("N"), diode("P"), stack_n("P", "lower"), stack_n("N", "upper"), NDUMMY],
+    -1: [diode("N"), diode("P"), stack_n("P", "upper"), stack_n("N", "lower"), NDUMMY],
+}
+CENTRE_PMOS = {
+    1: [stack_p("N", "N.PSTACK", "DVDD"), stack_p("P", "P.PSTACK", "P.VP"), PDUMMY],
+    -1: [stack_p("N", "N.PSTACK", "N.VP"), stack_p("P", "DVDD", "P.PSTACK"), PDUMMY],
+}
 
-CENTRE_HALF = round_up(max(span(CENTRE_NMOS), span(CENTRE_PMOS)) + 0.5, 0.5)
+# The NMOS stacks' inner nodes are joined on met2 across the centre, ring P's at
+# the contacts' height and ring N's, whose fingers lie outside, under the row.
+BARS = {"P.NSTACK": NROW_Y + MIRROR_W_N / 2, "N.NSTACK": (VSS_RAIL[1] + NROW_Y) / 2}
+
+CENTRE_HALF = round_up(max(span(CENTRE_NMOS[1]), span(CENTRE_PMOS[1])) + 0.5, 0.5)
 GUARD_WIDTH = 3.0
 RING_X0 = CENTRE_HALF + GUARD_WIDTH       # inner edge of ring N; ring P is drawn as its mirror image
 
 for sign in (-1, 1):
-    row("n", 0.0, sign, CENTRE_NMOS, centre=True)
-    row("p", 0.0, sign, CENTRE_PMOS, centre=True)
+    row("n", 0.0, sign, CENTRE_NMOS[sign], centre=True)
+    row("p", 0.0, sign, CENTRE_PMOS[sign], centre=True)
 
 # centre of each PMOS dummy, where the inputs leave on met3
-PDUMMY_X = span(CENTRE_PMOS[:-1]) + span(CENTRE_PMOS[-1:]) / 2
+PDUMMY_X = span(CENTRE_PMOS[1][:-1]) + span([PDUMMY]) / 2
 
 
 # ---------------------------------------------------------------------------
@@ -578,12 +594,13 @@ for a in spans:
 
 for net, pins in joins.items():
     assert len(pins) >= 2, (net, pins)
-    if len(pins) == 2:
+    if len(pins) == 2 and net not in BARS:
         (xa, ya), (xb, yb) = pins
         box(M1, min(xa, xb), min(ya, yb) - 0.16, max(xa, xb), max(ya, yb) + 0.16)
         continue
-    # a starving unit's drain, over its second finger's source
-    bar = pins[0][1]
+    # a starving unit's drain over its second finger's source, or a stack's
+    # inner node across the centre
+    bar = BARS.get(net, pins[0][1])
     xs = [x for x, _ in pins]
     box(M2, min(xs) - 0.16, bar - 0.16, max(xs) + 0.16, bar + 0.16)
     for x, y in pins:

@@ -72,7 +72,7 @@ The project needs the sign-off command `signoff`, which is installed on the mach
 | model/ | the channel model, its figures, the model testbench's driver and the long records |
 | records/ | the configuration and decks of the recorded wake-up runs |
 | layout/ | the klayout.db script that draws cco, and the renderer of its picture |
-| bench/ | ngspice testbenches, the shared cell and pin sources (cell.inc), and design benches (op1_icmr, steer_op, steer_rout, ring_lock, shift_seq, conv_check, and cf_switch with its own configuration) |
+| bench/ | ngspice testbenches, the shared cell and pin sources (cell.inc), and design benches (op1_icmr, steer_op, steer_rout, ring_lock, shift_seq, conv_check, and cf_switch and ring_bias with their own configurations) |
 | measure/ | post-processing of the testbenches (edges, settled frequencies, INL, settling, codes, power by block), with tests in tests/ |
 | signoff/ | chan.toml, the locked chan.limits.toml, cco.toml (the drawn core) and pending |
 | crossings/ | the configuration of the crossing runs and the writer of doc/crossings.md |

@@ -117,7 +117,7 @@ conv was checked by its own testbench in Icarus against a reference model that c
 
 ## Layout
 
-The drawn core is the ring pair with its input diodes, starving mirrors, filters and clock buffers (16,248 um2). Every mirror is drawn in fingers of one size, 1 um wide for NMOS and 2 um for PMOS, both 4 um long. The two rings are mirror images side by side, each with its filter below it. At the centre, the rings' input diodes and bias branches are common-centroid, P N N P for the diodes and the bias PMOS and N P P N for the bias NMOS, with shorted dummies at the row ends. A substrate guard ring surrounds each ring and the core. The schematic has 128 devices (124 transistors, two resistors and two MIM capacitors). Magic extracts them with the four dummies and 697 fF of wiring capacitance, which makes the rings about 40% slower than the schematic at the same current (8.38 against 14.49 MHz at 1.4 uA in the core testbench at tt).
+The drawn core is the ring pair with its input diodes, starving mirrors, filters and clock buffers (16,248 um2). Every mirror is drawn in fingers of one size, 1 um wide for NMOS and 2 um for PMOS, both 4 um long. The two rings are mirror images side by side, each with its filter below it. At the centre, the rings' input diodes and bias branches are common-centroid, P N N P for the diodes and the bias PMOS and N P P N for the bias NMOS, with shorted dummies at the row ends. The bias NMOS and the bias PMOS of each ring are stacks of two fingers in series, so the bias branch carries about a quarter of the ring current, and each ring has the upper finger of a stack in its own half. A substrate guard ring surrounds each ring and the core. The schematic has 128 devices (124 transistors, two resistors and two MIM capacitors). Magic extracts them with the four dummies and 703 fF of wiring capacitance, which makes the rings about 40% slower than the schematic at the same current (8.36 against 14.50 MHz at 1.4 uA in the core testbench at tt).
 
 `make layout` also writes the LEF abstract (build/layout/cco.lef, CLASS BLOCK, 309.92 by 52.425 um, lower-left corner at the origin), which signoff's lef check compares with the layout. All other metal is listed as obstruction.
 
