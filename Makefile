@@ -98,7 +98,7 @@ model-records: model-run
 	python3 -m model.records $(MODEL_JSON) build/model_records
 
 # Mismatch of one device group at a time over 8 fixed seeds at tt, then the
-# table of doc/mismatch.md. About 25 minutes on 8 cores, outside CI.
+# table of doc/mismatch.md. About 45 minutes on 8 cores, outside CI.
 MISMATCH_RUN ?= `make mismatch` on the schematic of commit $(shell git rev-parse --short HEAD)
 
 .PHONY: mismatch

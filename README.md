@@ -29,7 +29,7 @@ sndr, peak and model_agree are model figures. The model (model/) fits both rings
 
 The channel wakes in two steps. seq raises WEN about 4.5 us after PD falls, once op1 has lifted RE and V_WE has settled, and RDY about 23 us after WEN. Until WEN op2 is parked with G at its operating point and WE floats; until RDY op1's Cf is shorted through 100 kohm, and the Cf switch's charge is taken back by dummies when it opens. A floating electrode carries no net faradaic current, so the wake testbench switches the cell current on as WEN rises. In signoff sim runs of commit 9b93648 and in the CI run of commit 8d95b59 the wake-up reads 40.7 us at tt, 42.1 us at ss and 42.2 us at ff, which meets the specification's 100 us and the 60 us aim, while the design target of 40 us is not met (doc/failures.md records the attempts). The CI figures of every row are in doc/results.md. Four planted faults (the level shifter, the steer's N mirror, VALID one window early, and VALID without the counter-release gating) are caught by signoff, and a fifth in the drawn core is caught by LVS.
 
-Other runs: each block's shortest testbench at six crossings of the specification's ranges (doc/crossings.md, `make crossings`), the recorded wake-up runs away from rest, from drifted electrodes and over mismatch samples and the WE loop over the Ms current range (`make records`, in the datasheet), the model's long records (`make model-records`, in the datasheet), the ring-locking study (doc/ring_lock.md), the steer operating point (doc/steer_op.md, schematic, before the core was drawn) and the charge of op1's Cf switch at RDY (`signoff sim bench/cf_switch.toml cf_switch --corner tt --samples 0`).
+Other runs: each block's shortest testbench at six crossings of the specification's ranges (doc/crossings.md, `make crossings`), the recorded wake-up runs away from rest, from drifted electrodes and over mismatch samples and the WE loop over the Ms current range (`make records`, in the datasheet), the model's long records (`make model-records`, in the datasheet), the ring-locking study (doc/ring_lock.md), the steer operating point at the corners (doc/steer_op.md, `signoff sim bench/steer_op.toml steer_op --samples 0`), the mismatch of each device group (doc/mismatch.md, `make mismatch`) and the charge of op1's Cf switch at RDY (`signoff sim bench/cf_switch.toml cf_switch --corner tt --samples 0`).
 
 The curves below are from the same CI run, drawn by doc/plots.py from its run folders at tt.
 
@@ -56,6 +56,7 @@ make test        # co-simulation library, layout, pytest, every signoff configur
 make crossings   # every block's shortest testbench at the crossings of the ranges (outside CI)
 make records     # wake-up away from rest and over mismatch, the WE loop over Ms current (outside CI, hours)
 make model-records   # the model testbench at tt, then linearity at 1,000 points, a long spectrum and a CV scan
+make mismatch    # mismatch of one device group at a time over 8 seeds, and its table (outside CI, about 45 minutes)
 ```
 
 `bash .ci/run` installs the Debian and Python packages that the tests use (and Icarus Verilog from Debian where the image has none), checks the tools of the image, and then calls `make test`.
