@@ -215,3 +215,6 @@ With the Ms family at w=5 l=16 its gate area grew fourfold and the gate swing fo
 
 ## ring: small-swing mode with equal PMOS and NMOS starving currents
 With every ring mirror 1:1, the slow ring at 0.2 uA (ff, 85 C) started from its DC point into an oscillation of about 20 MHz with Y between 0.45 and 1.3 V, which the clock buffer did not follow, so core_span at ff had no value on the extracted core. Started from an EN edge the same ring runs at full swing, so it is a second stable state. Schematic sweeps of one ring show the mode only with the PMOS side carrying about 0.85 to 1.0 times the NMOS current; the earlier design sat at about 1.25 through the narrow bias NMOS. Each stage now has three PMOS starving fingers to the two of the bias PMOS (1.5 times the ring current). core_span is 14.38, 13.68 and 12.98 MHz at tt, ss and ff, and the transfer curve straightened from 0.24 to 0.08% INL at tt. The price is about 3.5 uW more in cco.
+
+## ring: bias branch at the whole ring current
+With the bias NMOS fingers 1:1 with the input diode, each ring's PMOS bias branch carried the whole ring current, and the channel's active power rose from 46.8 to 50.3 uW at tt (cco from 8.6 to 12.1 uW), over the 48.8 uW that the resize was allowed. Both bias devices are now two equal fingers in series, so the branch carries about a quarter of the ring current and one PMOS starving finger about twice that. cco fell to 9.8 uW and the channel to 47.9 uW at tt. The PMOS to NMOS stage ratio is 1.38 to 1.42 (it was 1.48), INL at tt rose from 0.085 to 0.118% and core_span at ff went from 12.98 to 12.83 MHz.
