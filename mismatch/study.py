@@ -82,17 +82,21 @@ def ring_diode(device):
     return is_nmos(device) and device["g"] == "ICTRL" and device["d"] == "ICTRL"
 
 
+# the bias branch may be a stack of fingers with its own inner node
+BIAS_NETS = ("VP", "NSTACK", "PSTACK")
+
+
 def ring_bias_branch(device):
-    return ((is_nmos(device) and device["g"] == "VN" and device["d"] == "VP")
-            or (is_pmos(device) and device["g"] == "VP" and device["d"] == "VP"))
+    on_branch = device["d"] in BIAS_NETS or device["s"] in BIAS_NETS
+    return on_branch and ((is_nmos(device) and device["g"] == "VN") or (is_pmos(device) and device["g"] == "VP"))
 
 
 def ring_starving_n(device):
-    return is_nmos(device) and device["g"] == "VN" and device["d"] != "VP"
+    return is_nmos(device) and device["g"] == "VN" and not ring_bias_branch(device)
 
 
 def ring_starving_p(device):
-    return is_pmos(device) and device["g"] == "VP" and device["d"] != "VP"
+    return is_pmos(device) and device["g"] == "VP" and not ring_bias_branch(device)
 
 
 def ring_delay(device):

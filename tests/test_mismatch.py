@@ -64,6 +64,16 @@ def test_ring_groups_follow_the_connections():
     assert study.ring_delay(delay) and not study.ring_delay(starve_n)
 
 
+def test_both_fingers_of_a_bias_stack_are_in_the_bias_branch():
+    upper_n = device("XNba VP VN NSTACK VSS sky130_fd_pr__nfet_01v8 w=1 l=4")
+    lower_n = device("XNbb NSTACK VN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4")
+    upper_p = device("XPba PSTACK VP DVDD DVDD sky130_fd_pr__pfet_01v8 w=2 l=4")
+    lower_p = device("XPbb VP VP PSTACK DVDD sky130_fd_pr__pfet_01v8 w=2 l=4")
+    for finger in (upper_n, lower_n, upper_p, lower_p):
+        assert study.ring_bias_branch(finger)
+        assert not study.ring_starving_n(finger) and not study.ring_starving_p(finger)
+
+
 def test_steer_groups_follow_the_connections():
     ms = device("XMs1 DM G VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=4")
     reference = device("XPr1 SR VPB AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4")
