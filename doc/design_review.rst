@@ -286,10 +286,10 @@ last column names.
      - conv raises VALID on the first window that starts after both counters have left reset, synchronized into the FS domain, and after a blanking parameter (default 0).
      - logic with late rings, CI. The planted faults tests/faults/conv_valid_early.patch and tests/faults/conv_release_ungated.patch, CI. chan's first-window check follows the same rule, CI.
    * - W8
-     - INL over 8 mismatch samples reaches 0.95% against 0.26% on the nominal die, while sndr and the datasheet use the nominal fits only.
+     - INL over 8 mismatch samples reached 0.95% against 0.26% on the nominal die, while sndr and the datasheet use the nominal fits only.
      - degrades inl_mc margin, sndr unmeasured on a mismatched die
-     - Not built yet: the device groups that set the spread are to be found and resized, and the model is to report its worst SNDR over mismatch fits (signoff/pending, mismatch_linearity and model_mismatch).
-     - transfer over 8 samples, CI (inl_mc). The resize and the model over mismatch are not run yet.
+     - The device groups that set the spread were found one at a time over 8 fixed seeds (doc/mismatch.md, `make mismatch`). steer's PMOS mirror units and Ms family went to L = 16 um, and every ring mirror to fingers of one size and one current with the input diodes and bias branches common-centroid. INL over 8 samples is now 0.09 to 0.40% and the offset sigma 32.9 nA, so the 0.3% and 25 nA aims stay open (signoff/pending, mismatch_linearity). The model's worst SNDR over mismatch fits is not built yet (model_mismatch).
+     - transfer over 8 samples, CI run of commit 0286d1e (inl_mc 0.40%, ioffset 32.9 nA). Group study, `make mismatch` on commit d4f2e8b's cells. The model over mismatch is not run yet.
    * - W9
      - model_agree compares the fits with a second run of the same chain at the same injection, so it shows interpolation error only.
      - makes model_agree weak

@@ -21,13 +21,13 @@ I_cell is the current leaving the WE pin into the cell, positive for oxidation (
 
 ## Results
 
-The results table is doc/results.md, and the datasheet (doc/datasheet.md) carries the same table. Both are written by doc/results.py from signoff's values of the CI run of commit 8d95b59 (`bash .ci/run` in a fresh clone on 8 cores), and results.md also gives the run time of every testbench run. `make test` prints the same table for its own run. Rows that are not met stand in signoff/pending, which CI prints.
+The results table is doc/results.md, and the datasheet (doc/datasheet.md) carries the same table. Both are written by doc/results.py from signoff's values of the CI run of commit 0286d1e for signoff/chan.toml and of a signoff run of the same core for signoff/cco.toml (`bash .ci/run` in a fresh clone on 8 cores), and results.md also gives the run time of every testbench run. `make test` prints the same table for its own run. Rows that are not met stand in signoff/pending, which CI prints.
 
-The ring pair (cco) is drawn (layout/cco.py, 9222.6 um2) and passes DRC in KLayout's deck and Magic's full rules and LVS in signoff/cco.toml. Every transistor testbench of signoff/chan.toml simulates cco as extracted from that layout (Magic, capacitance only) with the other blocks as schematics with junction areas and estimated wire loads, so span, inl, span_mc, inl_mc and core_span are extracted figures and the other transistor rows are schematic figures with the extracted core. afe keeps its estimated wire loads on the nets between the blocks (IP, IN, CKP and CKN among them), which lie outside the drawn core. The wiring of the core (469 fF in all) makes the rings about 35% slower than the schematic, so the span at tt is 12.4 MHz against 19.34 MHz on the schematic core (CI run of commit 41cb571).
+The ring pair (cco) is drawn (layout/cco.py, every mirror in fingers of one size, the two rings' input diodes and bias branches common-centroid, with a LEF written by layout/lef.py) and passes DRC in KLayout's deck and Magic's full rules and LVS in signoff/cco.toml. Every transistor testbench of signoff/chan.toml simulates cco as extracted from that layout (Magic, capacitance only) with the other blocks as schematics with junction areas and estimated wire loads, so span, inl, span_mc, inl_mc and core_span are extracted figures and the other transistor rows are schematic figures with the extracted core. afe keeps its estimated wire loads on the nets between the blocks (IP, IN, CKP and CKN among them), which lie outside the drawn core. The wiring of the core (703 fF in all) makes the rings about 40% slower than the schematic, so the span at tt is 14.4 MHz (CI run of commit 0286d1e) against 25.1 MHz on the schematic core (`make mismatch` nominal run).
 
 sndr, peak and model_agree are model figures. The model (model/) fits both rings at each corner to a sweep of the whole analog chain with the extracted core, adds the mismatch offset and an estimate of the front end's noise from .noise, and integrates and counts the ring phases as the counters do. logic_bench and logic_reset come from conv's own testbench and reset test in Icarus (rtl/tb/), and flow_violations, setup_slack and hold_slack from the stock OpenROAD flow on sky130hd (flow/), which also reports the counter power and the cells' leakage.
 
-The channel wakes in two steps. seq raises WEN about 4.5 us after PD falls, once op1 has lifted RE and V_WE has settled, and RDY about 23 us after WEN. Until WEN op2 is parked with G at its operating point and WE floats; until RDY op1's Cf is shorted through 100 kohm, and the Cf switch's charge is taken back by dummies when it opens. A floating electrode carries no net faradaic current, so the wake testbench switches the cell current on as WEN rises. In signoff sim runs of commit 9b93648 and in the CI run of commit 8d95b59 the wake-up reads 40.7 us at tt, 42.1 us at ss and 42.2 us at ff, which meets the specification's 100 us and the 60 us aim, while the design target of 40 us is not met (doc/failures.md records the attempts). The CI figures of every row are in doc/results.md. Four planted faults (the level shifter, the steer's N mirror, VALID one window early, and VALID without the counter-release gating) are caught by signoff, and a fifth in the drawn core is caught by LVS.
+The channel wakes in two steps. seq raises WEN about 4.5 us after PD falls, once op1 has lifted RE and V_WE has settled, and RDY about 23 us after WEN. Until WEN op2 is parked with G at its operating point and WE floats; until RDY op1's Cf is shorted through 100 kohm, and the Cf switch's charge is taken back by dummies when it opens. A floating electrode carries no net faradaic current, so the wake testbench switches the cell current on as WEN rises. In the CI run of commit 0286d1e the wake-up reads 48.3 us at tt, 48.1 us at ss and 50.7 us at ff, which meets the specification's 100 us and the 60 us aim, while the design target of 40 us is not met (doc/failures.md records the attempts). The 16 um Ms units that the mismatch resize brought made the WE step at WEN slower (it was 40.7 to 42.2 us). The CI figures of every row are in doc/results.md. Four planted faults (the level shifter, the steer's N mirror, VALID one window early, and VALID without the counter-release gating) are caught by signoff, and a fifth in the drawn core is caught by LVS.
 
 Other runs: each block's shortest testbench at six crossings of the specification's ranges (doc/crossings.md, `make crossings`), the recorded wake-up runs away from rest, from drifted electrodes and over mismatch samples and the WE loop over the Ms current range (`make records`, in the datasheet), the model's long records (`make model-records`, in the datasheet), the ring-locking study (doc/ring_lock.md), the steer operating point at the corners (doc/steer_op.md, `signoff sim bench/steer_op.toml steer_op --samples 0`), the mismatch of each device group (doc/mismatch.md, `make mismatch`) and the charge of op1's Cf switch at RDY (`signoff sim bench/cf_switch.toml cf_switch --corner tt --samples 0`).
 
@@ -72,12 +72,13 @@ The project needs the sign-off command `signoff`, which is installed on the mach
 | flow/ | the stock-flow script for conv on sky130hd, its constraints and its report script |
 | model/ | the channel model, its figures, the model testbench's driver and the long records |
 | records/ | the configuration and decks of the recorded wake-up runs |
+| mismatch/ | the study of mismatch by device group: renamed kit FET models with a per-instance draw, its two short testbenches and the writer of doc/mismatch.md |
 | layout/ | the klayout.db script that draws cco, and the renderer of its picture |
 | bench/ | ngspice testbenches, the shared cell and pin sources (cell.inc), and design benches (op1_icmr, steer_op, steer_rout, ring_lock, shift_seq, conv_check, and cf_switch and ring_bias with their own configurations) |
 | measure/ | post-processing of the testbenches (edges, settled frequencies, INL, settling, codes, power by block), with tests in tests/ |
 | signoff/ | chan.toml, the locked chan.limits.toml, cco.toml (the drawn core) and pending |
 | crossings/ | the configuration of the crossing runs and the writer of doc/crossings.md |
-| doc/ | datasheet, results, design review, failures, crossings, ring locking, steer operating point |
+| doc/ | datasheet, results, design review, failures, crossings, ring locking, steer operating point, mismatch by device group |
 
 ## Blocks
 

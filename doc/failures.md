@@ -218,3 +218,17 @@ With every ring mirror 1:1, the slow ring at 0.2 uA (ff, 85 C) started from its 
 
 ## ring: bias branch at the whole ring current
 With the bias NMOS fingers 1:1 with the input diode, each ring's PMOS bias branch carried the whole ring current, and the channel's active power rose from 46.8 to 50.3 uW at tt (cco from 8.6 to 12.1 uW), over the 48.8 uW that the resize was allowed. Both bias devices are now two equal fingers in series, so the branch carries about a quarter of the ring current and one PMOS starving finger about twice that. cco fell to 9.8 uW and the channel to 47.9 uW at tt. The PMOS to NMOS stage ratio is 1.38 to 1.42 (it was 1.48), INL at tt rose from 0.085 to 0.118% and core_span at ff went from 12.98 to 12.83 MHz.
+
+## mismatch: resize attempts
+The aims are at most 0.3% INL on each of 8 mismatch samples at tt and an offset sigma under 25 nA (0.32 to 0.95% and 62.3 nA in the CI run of commit 8d95b59). Three resizes were recorded, all with steer's PMOS mirror units and Ms family at L = 16 um.
+
+| Attempt | Rings | Run | INL over 8 samples | Offset sigma |
+|---|---|---|---|---|
+| 1 | every mirror in two equal fingers, PMOS stages 1:1 | group study, schematic (trial folder) | nominal 0.65% on the schematic core | 20 nA from steer alone |
+| 2 | equal fingers, three PMOS starving fingers to two bias fingers, bias branch at the whole ring current (commit a8ee55d) | `signoff sim` transfer at tt with its 8 samples | 0.09 to 0.35% | 32.7 nA |
+| 3 | as 2 with the bias branches as two-finger stacks (commit d4f2e8b) | CI run of commit 0286d1e | 0.09 to 0.40% | 32.9 nA |
+
+Attempt 1 put the slow ring near its small-swing mode and bent the ring curve, and attempt 2 ran 1.5 uW over the power budget. The best figure is attempt 2's 0.35%, and attempt 3 keeps the power at 47.9 uW for 0.05% more. In every attempt the worst sample is the one with the largest offset, because an offset moves the two rings apart on their curves and the third-order bow no longer cancels. The rings' input diodes now carry most of the offset (28 nA sigma in the group study). A diode's threshold sets every stage current of its ring, so halving that figure needs four times the diode area at the same current density, which with a 1:1 mirror means four fingers in every NMOS starving unit as well, and a longer mirror bent the ring curve (note above). That redraw is not done.
+
+## mismatch study: bias stack fingers counted as starving units
+The study chooses a device's group by its connections. In the run on commit d4f2e8b's cells (doc/mismatch.md), a bias finger counted as bias branch only when its drain was VP, so the lower NMOS finger and the upper PMOS finger of each bias stack were drawn with the starving units instead. That run's ring_bias row (0.5 nA) therefore holds half of each stack and its ring_starving row (6.0 nA) the other half; ring_all and every other row are as labelled. The group test now takes both fingers of a stack (the stacks' inner nodes NSTACK and PSTACK), and the two rows were not rerun.
