@@ -33,7 +33,7 @@ V_WE is made on chip from AVDD, so the cell potential is V_cell = AVDD / 3 - V_i
 
 ## Conversion
 
-The code is the count difference of the rings over one FS period, so its gain is the span divided by 2.4 uA and by FS. At tt the span is 14.39 MHz for 2.4 uA, about 6.0 kHz of f_P - f_N per nA, so one LSB is about 0.17 nA of I_cell at FS = 1 kHz and 3.3 nA at 20 kHz. The end-point INL is 0.12%, 0.22% and 0.24% at tt, ss and ff. Over 8 fixed-seed mismatch samples at tt (CI run of commit 0286d1e) the INL is 0.09 to 0.40% and the current offset has a sigma of 32.9 nA, against 0.95% and 62.3 nA before the mirrors were resized (see Matching). The potential offset has no figure in that run, because three samples' forced point at -0.7 V found no operating point with both loops closed. Both offsets are left untrimmed, because the background scan is subtracted.
+The code is the count difference of the rings over one FS period, so its gain is the span divided by 2.4 uA and by FS. At tt the span is 14.39 MHz for 2.4 uA, about 6.0 kHz of f_P - f_N per nA, so one LSB is about 0.17 nA of I_cell at FS = 1 kHz and 3.3 nA at 20 kHz. The end-point INL is 0.12%, 0.22% and 0.24% at tt, ss and ff. Over 8 fixed-seed mismatch samples at tt (CI run of commit 3004c85) the INL is 0.09 to 0.40% and the current offset has a sigma of 32.9 nA, against 0.95% and 62.3 nA before the mirrors were resized (see Matching). The potential offset has no figure in that run, because three samples' forced point at -0.7 V found no operating point with both loops closed. Both offsets are left untrimmed, because the background scan is subtracted.
 
 The code is a first difference of two integrated phases, so each ring's quantization error is carried into the next sample and the error spectrum rises with frequency (first-order shaping).
 
@@ -41,7 +41,7 @@ The code is a first difference of two integrated phases, so each ring's quantiza
 
 A mismatched die loses linearity because the rings' curvature no longer cancels in f_P - f_N once their currents or gains differ. doc/mismatch.md gives the offset and INL spread of each device group alone over 8 fixed seeds (schematic, `make mismatch`). Before the resize the steer's PMOS mirror units and its Ms family set most of the offset (59 and 45 nA sigma), with the rings' input diodes next (27 nA). The steer's units are now 16 um long, where the current error of a unit falls with 1/L, and each group is down to 13 to 14 nA. Every ring mirror is now drawn in fingers of one size and one current, which also removed the bend that the narrow 0.5 um bias NMOS put into each ring's curve. The input diodes, two fingers a ring, are now the largest group at 28 nA, because one diode's threshold sets the current of every stage of its ring.
 
-| Figure at tt | Before the resize (CI run of commit 8d95b59) | Now (CI run of commit 0286d1e) |
+| Figure at tt | Before the resize (CI run of commit 8d95b59) | Now (CI run of commit 3004c85) |
 |---|---|---|
 | INL, nominal die (%) | 0.26 | 0.12 |
 | INL over 8 mismatch samples (%) | 0.32 to 0.95 | 0.09 to 0.40 |
@@ -83,7 +83,7 @@ When PD falls, bias, V_WE and OP1 start, and the rings are enabled. OP1's Cf is 
 
 FS rising edges are numbered from 1 after PD falls. The window from edge k to edge k+1 is presented as CODE at edge k+2. VALID rises on the first window that starts after both ring counters have left reset, as seen through a synchronizer in the FS domain, and after BLANKING windows (0 by default). It stays high until PD rises. With both rings running from WEN, VALID rises at edge 5 with window 3, which at FS = 20 kHz starts 100 us after the release.
 
-From a cell at rest, with +-1.2 uA switched on at the WE pin as WEN rises, the differential frequency comes within 0.5% of its settled value in 48.3 us at tt, 48.1 us at ss and 50.7 us at ff (CI run of commit 0286d1e, extracted core). A floating electrode carries no net faradaic current, so at rest the cell current can begin only once WE is held. What sets the figure is the WE loop's step at WEN: the charge that reaches Cdl before OP2 and Ms take the new current returns through Rs Cdl, and the WE current undershoots near 20 us after WEN. The 16 um Ms units need a larger swing of G for the same current than the 4 um ones did, so op2 takes longer over the step and V_cell's excursion after WEN grew from 1.9 to 5.0 mV at -1.2 uA (tt). The host should wake the channel with V_in at rest (V_in = V_WE), ramp at the scan rate, and discard codes from the first 50 us after PD falls. At FS = 20 kHz the first valid window starts 100 us after the release, well after that.
+From a cell at rest, with +-1.2 uA switched on at the WE pin as WEN rises, the differential frequency comes within 0.5% of its settled value in 48.3 us at tt, 48.1 us at ss and 50.7 us at ff (CI run of commit 3004c85, extracted core). A floating electrode carries no net faradaic current, so at rest the cell current can begin only once WE is held. What sets the figure is the WE loop's step at WEN: the charge that reaches Cdl before OP2 and Ms take the new current returns through Rs Cdl, and the WE current undershoots near 20 us after WEN. The 16 um Ms units need a larger swing of G for the same current than the 4 um ones did, so op2 takes longer over the step and V_cell's excursion after WEN grew from 1.9 to 5.0 mV at -1.2 uA (tt). The host should wake the channel with V_in at rest (V_in = V_WE), ramp at the scan rate, and discard codes from the first 50 us after PD falls. At FS = 20 kHz the first valid window starts 100 us after the release, well after that.
 
 ![wake](wake_tt.png)
 
@@ -104,7 +104,7 @@ The WE loop swept at seven cell potentials from -0.7 to +0.8 V (run ms_sweep of 
 
 ## Power
 
-The active power of both supplies is 47.9 uW at tt (worst of -1.2, 0 and +1.2 uA, CI run of commit 0286d1e). Each block's supply pin has its own ammeter in the power testbench, which gives the split below at the worst point.
+The active power of both supplies is 47.9 uW at tt (worst of -1.2, 0 and +1.2 uA, CI run of commit 3004c85). Each block's supply pin has its own ammeter in the power testbench, which gives the split below at the worst point.
 
 | Block | Supply | Power at I_cell = -1.2 uA (uW) |
 |---|---|---|
@@ -146,7 +146,7 @@ The drawn core is the ring pair with its input diodes, starving mirrors, filters
 ## Results
 
 <!-- results table: generated by doc/results.py from signoff's spec/values.csv -->
-Figures of CI run of commit 0286d1e for signoff/chan.toml (its cco configuration did not run there) and the signoff run of commit 1222562's core for signoff/cco.toml. In chan, cco is simulated as extracted from its layout (Magic, capacitance only) and every other block from its schematic; signoff labels such a mixed run schematic.
+Figures of CI run of commit 3004c85. In chan, cco is simulated as extracted from its layout (Magic, capacitance only) and every other block from its schematic; signoff labels such a mixed run schematic.
 
 | Configuration | Row | Limit | Unit | tt | ss | ff | Other | Source | Status |
 |---|---|---|---|---|---|---|---|---|---|
