@@ -1,4 +1,4 @@
-* wake: release from power-down with the cell at rest, one polarity a run
+* wake: release from power-down, one start and one polarity a run
 * SPDX-License-Identifier: Apache-2.0
 .include ip/afe.spice
 .param rwe = {1/3}
@@ -34,7 +34,9 @@ Xafe CE RE WE VIN IREF PD CKP CKN AVDD DVDD 0 afe
 CCKP CKP 0 42f
 CCKN CKN 0 42f
 
-* cell at rest: electrodes and Cdl at 0 V
+* start from rest: electrodes and Cdl at 0 V
+* The runs from power-down drop this line and uic, so they start at the
+* operating point with PD high.
 .ic v(CE)=0 v(RE)=0 v(WE_CELL)=0 v(WE)=0
 
 * Default reltol leaves about 1% of numerical period jitter, which the 0.5% band

@@ -1,5 +1,5 @@
 # SPDX-License-Identifier: Apache-2.0
-"""ngspice runs of a command bench in its run folder, two at a time."""
+"""ngspice runs of a command bench in its run folder, a few at a time."""
 
 import os
 import re
@@ -50,13 +50,13 @@ def write_spiceinit(folder):
         handle.write(SPICEINIT)
 
 
-def run_jobs(jobs, log):
-    """Run ngspice on every job, MAX_JOBS at a time; raise if any fails."""
+def run_jobs(jobs, log, at_once=MAX_JOBS):
+    """Run ngspice on every job, at_once at a time; raise if any fails."""
     waiting = list(jobs)
     running = {}
     failed = []
     while waiting or running:
-        while waiting and len(running) < MAX_JOBS:
+        while waiting and len(running) < at_once:
             job = waiting.pop(0)
             job.start()
             running[job.process.pid] = job

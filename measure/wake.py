@@ -37,6 +37,16 @@ RS = 10e3
 
 POLARITIES = {"pos": 1.2e-6, "neg": -1.2e-6}
 
+# Each polarity starts once from a cell at rest with every electrode at 0 V
+# (the bench's own .ic) and once from the operating point that power-down
+# leaves, with PD high at time zero.
+STARTS = ("rest", "pd")
+REST_START = ".ic v(CE)=0 v(RE)=0 v(WE_CELL)=0 v(WE)=0"
+TRAN = "tran 20n 245u uic"
+
+# All four runs of a corner at once, so the bench takes the time of one run
+RUNS_AT_ONCE = 4
+
 
 def phase(edges, times):
     """Cycles of a ring at each time, linear between its rising edges."""
@@ -172,6 +182,10 @@ def measure(folder, names, with_review=False):
         print(f"{name[:-4]}: {value * 1e6:.2f} us to within 0.5% of {settled / 1e6:.4f} MHz "
               "(f_d over two slow-ring periods)")
         figures["wake_us"] = max(figures.get("wake_us", value * 1e6), value * 1e6)
+        for start in STARTS:
+            if name.startswith(f"wake_{start}_"):
+                key = f"wake_{start}_us"
+                figures[key] = max(figures.get(key, value * 1e6), value * 1e6)
         if state is None:
             continue
         print(f"{name[:-4]}: WEN at {state['t_we_us']:.2f} us, RDY at {state['t_rdy_us']:.2f} us; "
@@ -190,17 +204,26 @@ def measure(folder, names, with_review=False):
     return figures
 
 
-def deck(template, header, netlist, root, polarity, current):
-    """The bench deck for one polarity, on the run's models and netlist."""
+def deck(template, header, netlist, root, start, polarity, current):
+    """The bench deck for one start and polarity, on the run's models and netlist."""
+    for line in (REST_START, TRAN):
+        if line not in template:
+            raise waves.MeasureError(f"bench/wake.sp no longer has the line '{line}'")
     text = template.replace(".include ip/afe.spice",
                             f".include {header}\n.include {netlist}\n{spice.afe_body(root)}")
     text = text.replace(".include bench/cell.inc", f".include {os.path.join(root, 'bench', 'cell.inc')}")
     text = text.replace(".param icell = 1.2u", f".param icell = {current:.4g}")
-    text = text.replace("wrdata wake.txt", f"wrdata wake_{polarity}.txt")
+    text = text.replace("wrdata wake.txt", f"wrdata wake_{start}_{polarity}.txt")
     for part in (header, "wrdata wake_", ".param icell = "):
         if part not in text:
             raise waves.MeasureError(f"bench/wake.sp no longer has the line that '{part}' replaces")
-    return f"wake at {current * 1e6:+.1f} uA\n" + text.split("\n", 1)[1]
+    if start == "pd":
+        text = text.replace(REST_START, "* start at the operating point of power-down")
+        text = text.replace(TRAN, TRAN.removesuffix(" uic"))
+    elif start != "rest":
+        raise waves.MeasureError(f"no wake start named '{start}'")
+    where = "from rest" if start == "rest" else "from power-down"
+    return f"wake {where} at {current * 1e6:+.1f} uA\n" + text.split("\n", 1)[1]
 
 
 def bench():
@@ -215,12 +238,14 @@ def bench():
             template = handle.read()
         spice.write_spiceinit(folder)
         jobs = []
-        for polarity, current in POLARITIES.items():
-            with open(os.path.join(folder, f"wake_{polarity}.sp"), "w") as handle:
-                handle.write(deck(template, header, netlist, root, polarity, current))
-            jobs.append(spice.Job(f"wake_{polarity}", folder))
-        spice.run_jobs(jobs, print)
-        figures = measure(folder, [f"wake_{polarity}.txt" for polarity in POLARITIES], with_review=True)
+        for start in STARTS:
+            for polarity, current in POLARITIES.items():
+                name = f"wake_{start}_{polarity}"
+                with open(os.path.join(folder, f"{name}.sp"), "w") as handle:
+                    handle.write(deck(template, header, netlist, root, start, polarity, current))
+                jobs.append(spice.Job(name, folder))
+        spice.run_jobs(jobs, print, RUNS_AT_ONCE)
+        figures = measure(folder, [f"{job.name}.txt" for job in jobs], with_review=True)
         figures["cpu_s"] = max(job.cpu for job in jobs)
     except (waves.MeasureError, OSError) as error:
         print(f"wake: {error}", file=sys.stderr)

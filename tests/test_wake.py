@@ -140,20 +140,55 @@ def test_bench_needs_the_signoff_environment(monkeypatch):
     assert wake.main() == 1
 
 
-def test_deck_of_one_polarity():
+def bench_template():
     with open(os.path.join(ROOT, "bench", "wake.sp")) as handle:
-        template = handle.read()
-    text = wake.deck(template, "/run/header.spice", "/run/cells.spice", ROOT, "neg", -1.2e-6)
-    assert text.startswith("wake at -1.2 uA\n")
+        return handle.read()
+
+
+def test_deck_of_one_polarity_from_rest():
+    text = wake.deck(bench_template(), "/run/header.spice", "/run/cells.spice", ROOT, "rest", "neg", -1.2e-6)
+    assert text.startswith("wake from rest at -1.2 uA\n")
     assert ".include /run/header.spice\n.include /run/cells.spice\n" in text
     assert ".subckt afe" in text and ".include ip/afe.spice" not in text
     assert ".param icell = -1.2e-06" in text
-    assert "wrdata wake_neg.txt" in text
+    assert "wrdata wake_rest_neg.txt" in text
+    assert wake.REST_START in text and wake.TRAN in text
+
+
+def test_deck_from_power_down_has_no_initial_state():
+    text = wake.deck(bench_template(), "/run/header.spice", "/run/cells.spice", ROOT, "pd", "pos", 1.2e-6)
+    assert text.startswith("wake from power-down at +1.2 uA\n")
+    assert ".ic " not in text and " uic" not in text
+    assert "tran 20n 245u\n" in text
+    assert "wrdata wake_pd_pos.txt" in text
+
+
+def test_deck_fails_on_an_unknown_start():
+    with pytest.raises(waves.MeasureError, match="no wake start"):
+        wake.deck(bench_template(), "/h", "/n", ROOT, "avdd", "pos", 1.2e-6)
 
 
 def test_deck_fails_on_a_changed_template():
     with pytest.raises(waves.MeasureError):
-        wake.deck("title\n.include ip/afe.spice\n", "/h", "/n", ROOT, "pos", 1.2e-6)
+        wake.deck("title\n.include ip/afe.spice\n", "/h", "/n", ROOT, "rest", "pos", 1.2e-6)
+    with pytest.raises(waves.MeasureError, match="no longer has the line"):
+        wake.deck(bench_template().replace(" uic", ""), "/h", "/n", ROOT, "pd", "pos", 1.2e-6)
+
+
+def test_worst_of_each_start(tmp_path, monkeypatch, capsys):
+    # the slower of two records under each start, in both orders
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    for order in ((0.1, 0.2), (0.2, 0.1)):
+        names = []
+        for start, excess in zip(wake.STARTS, order):
+            for polarity, scale in (("pos", 1.0), ("neg", 0.5)):
+                name = f"wake_{start}_{polarity}.txt"
+                write_record(tmp_path / name, excess * scale, 8e-6)
+                names.append(name)
+        figures = wake.measure(str(tmp_path), names)
+        slow = max(figures["wake_rest_us"], figures["wake_pd_us"])
+        assert figures["wake_us"] == slow
+        assert (figures["wake_rest_us"] > figures["wake_pd_us"]) == (order[0] > order[1])
 
 
 def test_rdy_step_reads_a_step_through_the_ripple():
