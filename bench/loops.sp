@@ -29,6 +29,10 @@ Vcommand dac_ref vin_drive {vcell}
 * no injected current: the injection source sits at V_WE
 Vinj inj_drive 0 {ratio*avdd}
 
+* electrode clamps, off while awake
+XMclce CE PD3 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMclwe WE PD3 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * afe wiring, opened at CE and G and at the seq outputs
 Xbias IREF IB1 IB2 IB3 VCAS VWE PD3 PD3B AVDD 0 bias
 Xop1 VIN FB CE_OUT IB1 PD3 PD3B AVDD 0 op1

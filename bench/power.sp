@@ -35,6 +35,10 @@ VD_SHIFT_PD DVDD dvdd_shift_pd 0
 VD_SHIFT_WEN DVDD dvdd_shift_wen 0
 VD_SHIFT_RDY DVDD dvdd_shift_rdy 0
 
+* electrode clamps, off while awake
+XMclce CE PD3 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMclwe WE PD3 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * afe wiring
 Xbias IREF IB1 IB2 IB3 VCAS VWE PD3 PD3B avdd_bias 0 bias
 Xop1 VIN FB CE IB1 PD3 PD3B avdd_op1 0 op1

@@ -19,6 +19,10 @@ Vpd pd_drive 0 0
 Vvin vin_drive 0 {ratio*avdd}
 Vinj inj_drive 0 {ratio*avdd - icell*rinj}
 
+* electrode clamps, off while awake
+XMclce CE PD3 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMclwe WE PD3 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * afe wiring, with an AC source in series with each ring input
 Xbias IREF IB1 IB2 IB3 VCAS VWE PD3 PD3B AVDD 0 bias
 Xop1 VIN FB CE IB1 PD3 PD3B AVDD 0 op1

@@ -84,8 +84,8 @@ First review
    * - R12
      - Floating electrodes drift toward a rail in power-down, and a bench that sets RE to V_in hides the recovery.
      - hides a wake failure
-     - The wake bench starts every electrode and Cdl at 0 V.
-     - wake from 0 V, CI. Recorded run from AVDD at tt, +1.2 uA (``make records``): Cdl is driven to -0.39 V, the N ring stalls from 265 us, and nothing settles within the 400 us run.
+     - CE and WE are clamped to VSS in power-down, so the electrodes rest at 0 V. Floating, they settled 1.3 to 1.8 V above ground and the wake took up to 213 us.
+     - wake from the power-down operating point and from 0 V by .ic, both polarities, CI.
 
 Second review
 -------------

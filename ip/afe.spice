@@ -24,6 +24,15 @@ Xshift_pd PD PD3 PD3B DVDD AVDD VSS lvlshift
 Xshift_wen WEN EN3 EN3B DVDD AVDD VSS lvlshift
 Xshift_rdy RDY RDY3 RDY3B DVDD AVDD VSS lvlshift
 
+* electrode clamps
+* In power-down CE and WE are held at VSS, so RE follows CE through Rs and Cdl
+* relaxes to zero. Floating electrodes would settle where drain leakage puts
+* them, 1.3 to 1.8 V over the corners and above V_WE. From there op1's start and
+* the WE loop's step at WEN leave charge on Cdl that only EI_ref less the cell
+* current returns, and the wake takes up to 200 us.
+XMclce CE PD3 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 20 kohm on; long, so its off leakage stays under 3 pA at ff, 85 C
+XMclwe WE PD3 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XMclce; Cdl empties through Rs and both clamps with a time constant near 50 us
+
 * RE bypass
 * The Rf-Cf corner sits near 1.4 kHz, below the cell pole of Cdl with Rs and the
 * output resistance of op1, so op1 follows CE above it.

@@ -8,7 +8,7 @@ Every figure below names the run that made it and where it comes from. In the ch
 
 | Pin | Domain | Direction | Levels | Function |
 |---|---|---|---|---|
-| CE, RE, WE | AVDD | analog | 0 to AVDD, high impedance in power-down | counter, reference and working electrodes |
+| CE, RE, WE | AVDD | analog | 0 to AVDD; in power-down CE and WE are held at VSS through about 20 kohm and RE follows through the cell | counter, reference and working electrodes |
 | VIN | AVDD | analog in | AVDD / 3 - V_cell (0.2 to 1.9 V over the supply range) | cell potential input, RE follows it |
 | IREF | AVDD | current in | 1.0 uA sunk, pin near one NMOS V_GS | reference current |
 | FS | DVDD | in | CMOS, 0 / DVDD | sample clock, 1 to 20 kHz |
@@ -79,7 +79,7 @@ Records too long for CI run on the model with `make model-records`, which first 
 
 ## Wake-up and sampling
 
-When PD falls, bias, V_WE and OP1 start, and the rings are enabled. OP1's Cf is shorted through 100 kohm, so OP1 follows V_in at CE. WE floats, OP2 is parked with G preset at its zero-current operating point, and Ms and EI_ref are off. WEN rises about 4.5 us later (4.35 to 4.84 us at ff, tt and ss), once V_WE has settled: OP2 closes the WE loop, EI_ref and Ms start together, and the rings get their currents. RDY rises from a second timer started at WEN, about 23 us later (22.7 to 24.7 us at ff, tt and ss). It opens the Cf switch and each ring's filter bypass. Any PD pulse, however short, clears both timers through a latch in seq that holds them empty for at least 0.4 us, so the sequence runs again from the start.
+In power-down two NMOS clamps hold CE and WE at VSS, so RE follows CE through Rs and Cdl relaxes to zero through Rs and the clamps, with a time constant near 50 us. The wake therefore starts from the same state whatever the cell did before. When PD falls, the clamps open, bias, V_WE and OP1 start, and the rings are enabled. OP1's Cf is shorted through 100 kohm, so OP1 follows V_in at CE. WE floats, OP2 is parked with G preset at its zero-current operating point, and Ms and EI_ref are off. WEN rises about 4.5 us later (4.35 to 4.84 us at ff, tt and ss), once V_WE has settled: OP2 closes the WE loop, EI_ref and Ms start together, and the rings get their currents. RDY rises from a second timer started at WEN, about 23 us later (22.7 to 24.7 us at ff, tt and ss). It opens the Cf switch and each ring's filter bypass. Any PD pulse, however short, clears both timers through a latch in seq that holds them empty for at least 0.4 us, so the sequence runs again from the start.
 
 FS rising edges are numbered from 1 after PD falls. The window from edge k to edge k+1 is presented as CODE at edge k+2. VALID rises on the first window that starts after both ring counters have left reset, as seen through a synchronizer in the FS domain, and after BLANKING windows (0 by default). It stays high until PD rises. With both rings running from WEN, VALID rises at edge 5 with window 3, which at FS = 20 kHz starts 100 us after the release.
 
@@ -100,7 +100,7 @@ The recorded runs below (`make records`, transistors with the extracted core, ou
 
 A current that crosses the interface at wake is not held by the sequence. It flows through Rs while op1's Cf is held at zero until RDY, so after RDY Cf must charge to Rs I_cell through Rf Cf = 110 us, and the code takes about 320 us to settle from a +-1.2 uA step. At rest the current across the interface is the background only, a few nA, so this case matters only for a host that wakes the channel during a reaction. The stress run shows what an electrode that drew current while floating would cost: about 5 pC on Cdl (1.2 uA for t_we) that returns through WE.
 
-The WE loop swept at seven cell potentials from -0.7 to +0.8 V (run ms_sweep of commit cf41e63, the same design), so that Ms carries its whole current range, keeps 61.6, 55.6 and 56.0 degrees at tt, ss and ff, least at -0.7 V, where Ms carries the most current, and 87 degrees or more at +0.8 V. Its phase passes about -165 degrees near 2 kHz, where the loop gain is about 60 dB, so the loop is conditionally stable. The starts away from rest (V_cell commanded to -0.7 or +0.8 V, Cdl left at +-0.3 V) and the start from electrodes drifted to AVDD were not rerun with the present sequence. Their earlier figures (commit 98aca50, single-timer sequence) were 751 and 1115 us to -0.7 and +0.8 V at ss, 502 us with Cdl at +0.3 V, and no settling within the run for Cdl at -0.3 V or electrodes at AVDD. These starts charge up to 0.8 nC through WE, which even an ideal potentiostat needs about 9.5 Rs Cdl to settle.
+The WE loop swept at seven cell potentials from -0.7 to +0.8 V (run ms_sweep of commit cf41e63, the same design), so that Ms carries its whole current range, keeps 61.6, 55.6 and 56.0 degrees at tt, ss and ff, least at -0.7 V, where Ms carries the most current, and 87 degrees or more at +0.8 V. Its phase passes about -165 degrees near 2 kHz, where the loop gain is about 60 dB, so the loop is conditionally stable. The starts away from rest (V_cell commanded to -0.7 or +0.8 V, Cdl left at +-0.3 V) and the start from electrodes at AVDD, which the clamps now rule out after a power-down, were not rerun with the present sequence. Their earlier figures (commit 98aca50, single-timer sequence) were 751 and 1115 us to -0.7 and +0.8 V at ss, 502 us with Cdl at +0.3 V, and no settling within the run for Cdl at -0.3 V or electrodes at AVDD. These starts charge up to 0.8 nC through WE, which even an ideal potentiostat needs about 9.5 Rs Cdl to settle.
 
 ## Power
 

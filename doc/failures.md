@@ -232,3 +232,8 @@ Attempt 1 put the slow ring near its small-swing mode and bent the ring curve, a
 
 ## mismatch study: bias stack fingers counted as starving units
 The study chooses a device's group by its connections. In the run on commit d4f2e8b's cells (doc/mismatch.md), a bias finger counted as bias branch only when its drain was VP, so the lower NMOS finger and the upper PMOS finger of each bias stack were drawn with the starving units instead. That run's ring_bias row (0.5 nA) therefore holds half of each stack and its ring_starving row (6.0 nA) the other half; ring_all and every other row are as labelled. The group test now takes both fingers of a stack (the stacks' inner nodes NSTACK and PSTACK), and the two rows were not rerun.
+
+## wake: floating electrodes started above V_WE
+In power-down CE, RE and WE floated, and the DC operating point with PD high put them where the drain leakage of the PMOS devices on CE and WE holds them: 1.84 V at tt, 1.68 V at ss and 1.27 V at ff, all above V_WE. The wake testbench started every electrode at 0 V by .ic, the one side from which op1 lifts the cell and the sequence works, so it never showed the case. From the power-down state op1 first drives the floating cell up to about 2.6 V while its output stage starts ahead of its input stage, and then slews down at about 0.2 V/us through its 2 pF Cc, so the electrodes are still at 2.0 to 2.4 V at WEN. The WE loop then pulls WE down, rings for about 15 us and leaves Cdl at about -23 mV, op2's output G runs to VSS, and only EI_ref less the cell current (0.4 uA at +1.2 uA) returns that charge. With the power-down start the wake read 177.8 us at tt and 212.8 us at ss for +1.2 uA and 105.5 us at tt for -1.2 uA (runs of 400 us read with the testbench's averaging and reference); in the 250 us run of the testbench at tt, +1.2 uA, the reference still drifts 0.11% over the last 40 us, so it gives no value.
+
+Two NMOS clamps (w = 1 um, l = 4 um, about 20 kohm on) now hold CE and WE at VSS while PD3 is high. RE follows CE through Rs, Cdl relaxes to zero, and the power-down state is the rest state from which the sequence was designed. The clamps open as PD3 falls, so WE still floats until WEN. The wake testbench runs each polarity from both starts, and the power-down start reads 47.9 and 46.1 us at tt, 47.9 and 46.1 us at ss and 50.6 and 46.6 us at ff for +1.2 and -1.2 uA (single runs on the extracted core, before the CI run). ipd at ff is 2.27 nA.
