@@ -48,7 +48,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save CKP CKN RE CE WE_CELL xafe.fb xafe.vwe xafe.wen xafe.rdy vam#branch
-tran 20n 245u uic
+tran 20n 180u uic
 wrdata wake.txt v(CKP) v(CKN) v(WE_CELL,RE) v(CE) v(RE) v(xafe.fb) v(xafe.vwe) v(xafe.wen) v(xafe.rdy) i(vam)
 .endc
 .end

@@ -42,7 +42,7 @@ POLARITIES = {"pos": 1.2e-6, "neg": -1.2e-6}
 # leaves, with PD high at time zero.
 STARTS = ("rest", "pd")
 REST_START = ".ic v(CE)=0 v(RE)=0 v(WE_CELL)=0 v(WE)=0"
-TRAN = "tran 20n 245u uic"
+TRAN = "tran 20n 180u uic"
 
 # All four runs of a corner at once, so the bench takes the time of one run
 RUNS_AT_ONCE = 4

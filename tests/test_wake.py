@@ -159,7 +159,7 @@ def test_deck_from_power_down_has_no_initial_state():
     text = wake.deck(bench_template(), "/run/header.spice", "/run/cells.spice", ROOT, "pd", "pos", 1.2e-6)
     assert text.startswith("wake from power-down at +1.2 uA\n")
     assert wake.REST_START not in text and wake.TRAN not in text
-    assert "tran 20n 245u\n" in text
+    assert "tran 20n 180u\n" in text
     assert "wrdata wake_pd_pos.txt" in text
 
 
