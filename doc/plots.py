@@ -52,7 +52,10 @@ def transfer_plot(folder):
 
 def wake_plot(folder, vdd=1.8):
     figure, axis = plt.subplots(figsize=(6, 4))
-    for name, label in (("wake_pos.txt", "+1.2 uA"), ("wake_neg.txt", "-1.2 uA")):
+    starts = {"rest": "electrodes at 0 V", "pd": "power-down state"}
+    runs = [(f"wake_{start}_{polarity}.txt", f"{starts[start]}, {current * 1e6:+.1f} uA")
+            for start in wake.STARTS for polarity, current in wake.POLARITIES.items()]
+    for name, label in runs:
         data = waves.read(os.path.join(folder, name))
         time = waves.column(data, "time")
         edges_p = waves.crossings(time, waves.column(data, "v(ckp)"), vdd / 2)

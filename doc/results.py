@@ -23,6 +23,12 @@ NETLISTS = {"layout": "extracted"}
 # Figures that come from no netlist of signoff's, by the bench that prints them
 SOURCES = {"model": "model", "logic": "RTL (Icarus)", "flow": "stock flow"}
 
+# Start conditions that a row's figure depends on
+CONDITIONS = {
+    "wake": "wake is the worst of four runs at each corner: +1.2 and -1.2 uA, each from the operating point "
+            "that power-down leaves (CE and WE clamped to VSS) and from every electrode and Cdl set to 0 V.",
+}
+
 
 def specs(config):
     """[[spec]] entries of a configuration and of every file it includes, by row name."""
@@ -45,7 +51,8 @@ def drawn_cells(config):
 
 
 def netlist_note(pairs):
-    """How the netlists of each configuration are made, since signoff labels a mixed run schematic."""
+    """How the netlists of each configuration are made, since signoff labels a mixed run schematic, and
+    the start conditions of its rows."""
     lines = []
     for config, _ in pairs:
         name = os.path.splitext(os.path.basename(config))[0]
@@ -54,6 +61,8 @@ def netlist_note(pairs):
             lines.append(f"In {name}, {', '.join(drawn)} is simulated as extracted from its layout (Magic, "
                          "capacitance only) and every other block from its schematic; signoff labels such a "
                          "mixed run schematic.")
+    for config, _ in pairs:
+        lines.extend(text for row, text in CONDITIONS.items() if row in specs(config))
     return " ".join(lines)
 
 

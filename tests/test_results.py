@@ -87,3 +87,9 @@ def test_datasheet_without_markers_fails(tmp_path):
     page.write_text("# Sheet\n")
     with pytest.raises(SystemExit):
         results.main(["--run", "run X", "--datasheet", str(page), f"signoff/chan.toml={values}"])
+
+
+def test_start_condition_of_the_wake_row():
+    note = results.netlist_note([("signoff/chan.toml", "values.csv")])
+    assert "power-down" in note and "worst of four runs" in note
+    assert "worst of four runs" not in results.netlist_note([("signoff/cco.toml", "values.csv")])
