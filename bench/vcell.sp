@@ -61,15 +61,18 @@ foreach run 0 1
     foreach target $targets
       alter vcommand dc = $command
       if $run eq 0
+        set drive = 0
         alter vinject dc = 0
       else
         let inject = $command * (1/650k + 1/10Meg) - $target
-        let drive = inject*10Meg
-        alter vinject dc = $&drive
+        let drive_vector = inject*10Meg
+        set drive = $&drive_vector
+        alter vinject dc = $drive
         set injected = $&inject
       end
       set closed = 0
-      repeat 2
+      let attempt = 0
+      repeat 3
         op
         let good = abs(v(WE) - v(xafe.vwe)) lt 0.02 and abs(v(RE) - v(VIN)) lt 0.02 and v(xafe.g) gt 0.3 and abs(i(vhold)) lt 1n
         if good
@@ -77,6 +80,16 @@ foreach run 0 1
           break
         end
         option gminsteps=10
+        let attempt = attempt + 1
+        * ngspice starts each point from the last solution. At ss the point of
+        * -0.7 V and +1.2 uA, taken after another point, ends twice with op2's
+        * output at VSS, though it closes when solved first, so a point that
+        * fails twice is solved once more after a reset of the circuit.
+        if attempt eq 2
+          reset
+          alter vcommand dc = $command
+          alter vinject dc = $drive
+        end
       end
       option gminsteps=0
 
@@ -84,9 +97,11 @@ foreach run 0 1
       * current is trimmed once from the ammeter reading.
       if $run eq 1
         let trimmed = ($injected + i(vam) - ( $target ))*10Meg
-        alter vinject dc = $&trimmed
+        set drive = $&trimmed
+        alter vinject dc = $drive
         set closed = 0
-        repeat 2
+        let attempt = 0
+        repeat 3
           op
           let good = abs(v(WE) - v(xafe.vwe)) lt 0.02 and abs(v(RE) - v(VIN)) lt 0.02 and v(xafe.g) gt 0.3 and abs(i(vhold)) lt 1n
           if good
@@ -94,6 +109,12 @@ foreach run 0 1
             break
           end
           option gminsteps=10
+          let attempt = attempt + 1
+          if attempt eq 2
+            reset
+            alter vcommand dc = $command
+            alter vinject dc = $drive
+          end
         end
         option gminsteps=0
       end

@@ -237,3 +237,6 @@ The study chooses a device's group by its connections. In the run on commit d4f2
 In power-down CE, RE and WE floated, and the DC operating point with PD high put them where the drain leakage of the PMOS devices on CE and WE holds them: 1.84 V at tt, 1.68 V at ss and 1.27 V at ff, all above V_WE. The wake testbench started every electrode at 0 V by .ic, the one side from which op1 lifts the cell and the sequence works, so it never showed the case. From the power-down state op1 first drives the floating cell up to about 2.6 V while its output stage starts ahead of its input stage, and then slews down at about 0.2 V/us through its 2 pF Cc, so the electrodes are still at 2.0 to 2.4 V at WEN. The WE loop then pulls WE down, rings for about 15 us and leaves Cdl at about -23 mV, op2's output G runs to VSS, and only EI_ref less the cell current (0.4 uA at +1.2 uA) returns that charge. With the power-down start the wake read 177.8 us at tt and 212.8 us at ss for +1.2 uA and 105.5 us at tt for -1.2 uA (runs of 400 us read with the testbench's averaging and reference); in the 250 us run of the testbench at tt, +1.2 uA, the reference still drifts 0.11% over the last 40 us, so it gives no value.
 
 Two NMOS clamps (w = 1 um, l = 4 um, about 20 kohm on) now hold CE and WE at VSS while PD3 is high. RE follows CE through Rs, Cdl relaxes to zero, and the power-down state is the rest state from which the sequence was designed. The clamps open as PD3 falls, so WE still floats until WEN. The wake testbench runs each polarity from both starts, and the power-down start reads 47.9 and 46.1 us at tt, 47.9 and 46.1 us at ss and 50.6 and 46.6 us at ff for +1.2 and -1.2 uA (single runs on the extracted core, before the CI run). ipd at ff is 2.27 nA.
+
+## vcell: no closed operating point at ss after the electrode clamps
+With the clamps on CE and WE, the vcell testbench at ss found no operating point with both loops closed for -0.7 V with +1.2 uA forced (CI run of commit 1275b1e). ngspice starts each point from the last solution, and from the point before (-0.7 V with -1.2 uA, or the last sweep point) both solves, without and with gmin stepping, ended with op2's output at VSS and WE at 0.86 V. The same point solved first in a deck closes both loops at V_cell = -0.6997 V, and the clamps are off while awake (PD3 at 14 nV). Three changes were tried on the ss deck. A third solve from the injection source at zero and then at half ended in the same state. Taking +1.2 uA before -1.2 uA at each command closed every forced point when the forced run stood alone, but not after the sweep. A point that fails twice is now solved a third time after ngspice's reset of the circuit, and the ss deck then closes every point (err_mv 0.51 mV), with tt and ff unchanged.
