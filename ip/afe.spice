@@ -29,7 +29,7 @@ Xshift_rdy RDY RDY3 RDY3B DVDD AVDD VSS lvlshift
 * relaxes to zero. Floating electrodes would settle where drain leakage puts
 * them, 1.3 to 1.8 V over the corners and above V_WE. From there op1's start and
 * the WE loop's step at WEN leave charge on Cdl that only EI_ref less the cell
-* current returns, and the wake takes up to 200 us.
+* current returns, and the wake took up to 213 us.
 XMclce CE PD3 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 20 kohm on; long, so its off leakage stays under 3 pA at ff, 85 C
 XMclwe WE PD3 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XMclce; Cdl empties through Rs and both clamps with a time constant near 50 us
 
