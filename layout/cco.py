@@ -494,9 +494,13 @@ def filter_pair(ring, sign):
         box(POLY, x - 0.175, bottom, x + 0.175, RES_TOP)
         box(POLYRES, x - 0.175, bottom + HEAD, x + 0.175, RES_TOP - HEAD)
         box(NPC, x - 0.27, bottom - 0.095, x + 0.27, RES_TOP + 0.095)
-        for y_end in (RES_TOP, bottom + HEAD):
-            box(LICON, x - 0.095, y_end - 2.08, x + 0.095, y_end - 0.08)
-            box(LI, x - 0.175, y_end - HEAD - 0.08, x + 0.175, y_end)
+        # each head: a 0.19 x 2.0 um slot from the body's edge to 0.08 um
+        # short of the poly's end, li 0.08 um round it; npc then clears the
+        # slot by 0.175 um (licon.15: 0.1 um) and the poly by 0.095 um (npc.5)
+        for outer, inner in ((RES_TOP, RES_TOP - HEAD), (bottom, bottom + HEAD)):
+            way = 1 if outer > inner else -1
+            box(LICON, x - 0.095, inner, x + 0.095, outer - way * 0.08)
+            box(LI, x - 0.175, inner - way * 0.08, x + 0.175, outer)
         # series joins alternate bottom and top
         if k + 1 < LEGS:
             y_join = bottom if k % 2 == 0 else RES_TOP - 0.5

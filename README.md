@@ -23,7 +23,7 @@ I_cell is the current leaving the WE pin into the cell, positive for oxidation (
 
 The results table is doc/results.md, and the datasheet (doc/datasheet.md) carries the same table. Both are written by doc/results.py from signoff's values of the CI run of commit af9a468 (`bash .ci/run` in a fresh clone on 8 cores), and results.md also gives the run time of every testbench run. `make test` prints the same table for its own run. Rows that are not met stand in signoff/pending, which CI prints.
 
-The ring pair (cco) is drawn (layout/cco.py, every mirror in fingers of one size, the two rings' input diodes and bias branches common-centroid, with a LEF written by layout/lef.py) and passes DRC in KLayout's deck and Magic's full rules and LVS in signoff/cco.toml. Every transistor testbench of signoff/chan.toml simulates cco as extracted from that layout (Magic, capacitance only) with the other blocks as schematics with junction areas and estimated wire loads, so span, inl, span_mc, inl_mc and core_span are extracted figures and the other transistor rows are schematic figures with the extracted core. afe keeps its estimated wire loads on the nets between the blocks (IP, IN, CKP and CKN among them), which lie outside the drawn core. The wiring of the core (703 fF in all) makes the rings about 40% slower than the schematic, so the span at tt is 14.4 MHz (CI run of commit af9a468) against 25.1 MHz on the schematic core (`make mismatch` nominal run).
+The ring pair (cco) is drawn (layout/cco.py, every mirror in fingers of one size, the two rings' input diodes and bias branches common-centroid, with a LEF written by layout/lef.py) and passes DRC in KLayout's deck and Magic's full rules and LVS in signoff/cco.toml. Neither deck checks licon.15 (npc encloses each poly contact by 0.1 um) on the drawn npc: KLayout's has it only inside areaid:core, and Magic ignores npc on reading a layout. So tests/test_layout_npc.py checks it on the drawn core: the gate contacts have 0.1 um and the filter resistors' contact slots 0.175 um. Every transistor testbench of signoff/chan.toml simulates cco as extracted from that layout (Magic, capacitance only) with the other blocks as schematics with junction areas and estimated wire loads, so span, inl, span_mc, inl_mc and core_span are extracted figures and the other transistor rows are schematic figures with the extracted core. afe keeps its estimated wire loads on the nets between the blocks (IP, IN, CKP and CKN among them), which lie outside the drawn core. The wiring of the core (703 fF in all) makes the rings about 40% slower than the schematic, so the span at tt is 14.4 MHz (CI run of commit af9a468) against 25.1 MHz on the schematic core (`make mismatch` nominal run).
 
 sndr, peak and model_agree are model figures. The model (model/) fits both rings at each corner to a sweep of the whole analog chain with the extracted core, adds the mismatch offset and an estimate of the front end's noise from .noise, and integrates and counts the ring phases as the counters do. logic_bench and logic_reset come from conv's own testbench and reset test in Icarus (rtl/tb/), and flow_violations, setup_slack and hold_slack from the stock OpenROAD flow on sky130hd (flow/), which also reports the counter power and the cells' leakage.
 

@@ -142,6 +142,8 @@ The drawn core is the ring pair with its input diodes, starving mirrors, filters
 
 `make layout` also writes the LEF abstract (build/layout/cco.lef, CLASS BLOCK, 309.92 by 52.425 um, lower-left corner at the origin), which signoff's lef check compares with the layout. All other metal is listed as obstruction.
 
+signoff/cco.toml runs DRC with KLayout's deck and Magic's full rules. Neither checks licon.15 (npc encloses each poly contact by 0.1 um) on the drawn npc: KLayout's deck has it only inside areaid:core, and Magic ignores npc on reading a layout. So tests/test_layout_npc.py checks it on build/layout/cco.gds: npc encloses the gate contacts by 0.1 um and the resistor heads' contact slots by 0.175 um.
+
 | Pin | Layer | Direction | Use | Place |
 |---|---|---|---|---|
 | IP, IN | met3 | input | analog | top edge |

@@ -83,6 +83,9 @@ The first layout routed all ring nodes in a channel of 16 adjacent tracks, with 
 ## cco layout: rule faults while drawing
 li.5 (li enclosure of the source and drain contacts), licon.2 and ct.2 (contacts doubled where guard strips cross) and off-grid via3 in the MIM contact array were found by the DRC decks and fixed in the script.
 
+## cco layout: npc short of the lower resistor heads' contacts
+The filter resistors' lower heads had their 0.19 x 2.0 um contact slot flush with the poly's end, where the npc reaches only 0.095 um past the poly (npc.5), so 40 slots were enclosed by 0.095 um against the 0.1 um of licon.15. Neither DRC deck in signoff/cco.toml checks that rule on the drawn npc. Both heads now draw the slot 0.08 um short of the poly's end, as the upper heads did, so npc encloses every slot by 0.175 um; tests/test_layout_npc.py checks the rule on the drawn core.
+
 ## seq: timer past 20 us with high passives
 With the timer capacitor as NMOS gates on TIMER, the gate passed its threshold during the ramp, so the capacitance changed along the ramp, and t_seq reached 22 us at ff, 85 C with high passives. The capacitor is now NMOS gate oxide held in inversion (gate on DVDD, channel on TIMER), whose capacitance follows the oxide over the whole ramp.
 
