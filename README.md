@@ -21,13 +21,13 @@ I_cell is the current leaving the WE pin into the cell, positive for oxidation (
 
 ## Results
 
-The results table is doc/results.md, and the datasheet (doc/datasheet.md) carries the same table. Both are written by doc/results.py from signoff's values of the CI run of commit af9a468 (`bash .ci/run` in a fresh clone on 8 cores), and results.md also gives the run time of every testbench run. `make test` prints the same table for its own run. Rows that are not met stand in signoff/pending, which CI prints.
+The results table is doc/results.md, and the datasheet (doc/datasheet.md) carries the same table. Both are written by doc/results.py from signoff's values of the CI run of commit 2e8b43a (`bash .ci/run` in a fresh clone on 8 cores), and results.md also gives the run time of every testbench run. `make test` prints the same table for its own run. Rows that are not met stand in signoff/pending, which CI prints.
 
-The ring pair (cco) is drawn (layout/cco.py, every mirror in fingers of one size, the two rings' input diodes and bias branches common-centroid, with a LEF written by layout/lef.py) and passes DRC in KLayout's deck and Magic's full rules and LVS in signoff/cco.toml. Neither deck checks licon.15 (npc encloses each poly contact by 0.1 um) on the drawn npc: KLayout's has it only inside areaid:core, and Magic ignores npc on reading a layout. So tests/test_layout_npc.py checks it on the drawn core: the gate contacts have 0.1 um and the filter resistors' contact slots 0.175 um. Every transistor testbench of signoff/chan.toml simulates cco as extracted from that layout (Magic, capacitance only) with the other blocks as schematics with junction areas and estimated wire loads, so span, inl, span_mc, inl_mc and core_span are extracted figures and the other transistor rows are schematic figures with the extracted core. afe keeps its estimated wire loads on the nets between the blocks (IP, IN, CKP and CKN among them), which lie outside the drawn core. The wiring of the core (703 fF in all) makes the rings about 40% slower than the schematic, so the span at tt is 14.4 MHz (CI run of commit af9a468) against 25.1 MHz on the schematic core (`make mismatch` nominal run).
+The ring pair (cco) is drawn (layout/cco.py, every mirror in fingers of one size, the two rings' input diodes and bias branches common-centroid, with a LEF written by layout/lef.py) and passes DRC in KLayout's deck and Magic's full rules and LVS in signoff/cco.toml. Neither deck checks licon.15 (npc encloses each poly contact by 0.1 um) on the drawn npc: KLayout's has it only inside areaid:core, and Magic ignores npc on reading a layout. So tests/test_layout_npc.py checks it on the drawn core: the gate contacts have 0.1 um and the filter resistors' contact slots 0.175 um. Every transistor testbench of signoff/chan.toml simulates cco as extracted from that layout (Magic, capacitance only) with the other blocks as schematics with junction areas and estimated wire loads, so span, inl, span_mc, inl_mc and core_span are extracted figures and the other transistor rows are schematic figures with the extracted core. afe keeps its estimated wire loads on the nets between the blocks (IP, IN, CKP and CKN among them), which lie outside the drawn core. The wiring of the core (703 fF in all) makes the rings about 40% slower than the schematic, so the span at tt is 14.4 MHz (CI run of commit 2e8b43a) against 25.1 MHz on the schematic core (`make mismatch` nominal run).
 
 sndr, peak and model_agree are model figures. The model (model/) fits both rings at each corner to a sweep of the whole analog chain with the extracted core, adds the mismatch offset and an estimate of the front end's noise from .noise, and integrates and counts the ring phases as the counters do. logic_bench and logic_reset come from conv's own testbench and reset test in Icarus (rtl/tb/), and flow_violations, setup_slack and hold_slack from the stock OpenROAD flow on sky130hd (flow/), which also reports the counter power and the cells' leakage.
 
-The channel wakes in two steps. In power-down two clamps hold CE and WE at VSS, so the cell rests with every electrode at 0 V. seq raises WEN about 4.5 us after PD falls, once op1 has lifted RE and V_WE has settled, and RDY about 23 us after WEN. Until WEN op2 is parked with G at its operating point and WE floats; until RDY op1's Cf is shorted through 100 kohm, and the Cf switch's charge is taken back by dummies when it opens. A floating electrode carries no net faradaic current, so the wake testbench switches the cell current on as WEN rises. It runs each polarity from the operating point that power-down leaves and from electrodes set to 0 V, and the worst of the four runs reads 48.4 us at tt, 48.2 us at ss and 51.6 us at ff in the CI run of commit af9a468. That meets the specification's 100 us and the 60 us aim, while the design target of 40 us is not met (doc/failures.md records the attempts). The CI figures of every row are in doc/results.md. Over 8 mismatch samples at tt INL is 0.10 to 0.41% and the current offset 32.9 nA sigma, after the resize of steer's mirrors and the ring mirrors (0.95% and 62.3 nA before). The aims of 0.3% on every sample and 25 nA stay open, with three attempts in doc/failures.md. Four planted faults (the level shifter, the steer's N mirror, VALID one window early, and VALID without the counter-release gating) are caught by signoff, and a fifth in the drawn core is caught by LVS.
+The channel wakes in two steps. In power-down two clamps hold CE and WE at VSS, so the cell rests with every electrode at 0 V. seq raises WEN about 4.5 us after PD falls, once op1 has lifted RE and V_WE has settled, and RDY about 23 us after WEN. Until WEN op2 is parked with G at its operating point and WE floats; until RDY op1's Cf is shorted through 100 kohm, and the Cf switch's charge is taken back by dummies when it opens. A floating electrode carries no net faradaic current, so the wake testbench switches the cell current on as WEN rises. It runs each polarity from the operating point that power-down leaves and from electrodes set to 0 V, and the worst of the four runs reads 48.8 us at tt, 48.6 us at ss and 50.8 us at ff in the CI run of commit 2e8b43a. That meets the specification's 100 us and the 60 us aim, while the design target of 40 us is not met (doc/failures.md records the attempts). The CI figures of every row are in doc/results.md. Over 8 mismatch samples at tt INL is 0.10 to 0.41% and the current offset 32.9 nA sigma, after the resize of steer's mirrors and the ring mirrors (0.95% and 62.3 nA before). The aims of 0.3% on every sample and 25 nA stay open, with three attempts in doc/failures.md. Four planted faults (the level shifter, the steer's N mirror, VALID one window early, and VALID without the counter-release gating) are caught by signoff, and a fifth in the drawn core is caught by LVS.
 
 Other runs: each block's shortest testbench at six crossings of the specification's ranges (doc/crossings.md, `make crossings`), the recorded wake-up runs away from rest, from drifted electrodes and over mismatch samples and the WE loop over the Ms current range (`make records`, in the datasheet), the model's long records (`make model-records`, in the datasheet), the ring-locking study (doc/ring_lock.md), the steer operating point at the corners (doc/steer_op.md, `signoff sim bench/steer_op.toml steer_op --samples 0`), the mismatch of each device group (doc/mismatch.md, `make mismatch`) and the charge of op1's Cf switch at RDY (`signoff sim bench/cf_switch.toml cf_switch --corner tt --samples 0`).
 

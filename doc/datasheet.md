@@ -33,7 +33,7 @@ V_WE is made on chip from AVDD, so the cell potential is V_cell = AVDD / 3 - V_i
 
 ## Conversion
 
-The code is the count difference of the rings over one FS period, so its gain is the span divided by 2.4 uA and by FS. At tt the span is 14.39 MHz for 2.4 uA, about 6.0 kHz of f_P - f_N per nA, so one LSB is about 0.17 nA of I_cell at FS = 1 kHz and 3.3 nA at 20 kHz. The end-point INL is 0.12%, 0.22% and 0.24% at tt, ss and ff. Over 8 fixed-seed mismatch samples at tt (CI run of commit af9a468) the INL is 0.10 to 0.41% and the current offset has a sigma of 32.9 nA, against 0.95% and 62.3 nA before the mirrors were resized (see Matching). The potential offset has a sigma of 5.1 mV over the same samples. Both offsets are left untrimmed, because the background scan is subtracted.
+The code is the count difference of the rings over one FS period, so its gain is the span divided by 2.4 uA and by FS. At tt the span is 14.39 MHz for 2.4 uA, about 6.0 kHz of f_P - f_N per nA, so one LSB is about 0.17 nA of I_cell at FS = 1 kHz and 3.3 nA at 20 kHz. The end-point INL is 0.12%, 0.22% and 0.24% at tt, ss and ff. Over 8 fixed-seed mismatch samples at tt (CI run of commit 2e8b43a) the INL is 0.10 to 0.41% and the current offset has a sigma of 32.9 nA, against 0.95% and 62.3 nA before the mirrors were resized (see Matching). The potential offset has a sigma of 5.1 mV over the same samples. Both offsets are left untrimmed, because the background scan is subtracted.
 
 The code is a first difference of two integrated phases, so each ring's quantization error is carried into the next sample and the error spectrum rises with frequency (first-order shaping).
 
@@ -41,7 +41,7 @@ The code is a first difference of two integrated phases, so each ring's quantiza
 
 A mismatched die loses linearity because the rings' curvature no longer cancels in f_P - f_N once their currents or gains differ. doc/mismatch.md gives the offset and INL spread of each device group alone over 8 fixed seeds (schematic, `make mismatch`). Before the resize the steer's PMOS mirror units and its Ms family set most of the offset (59 and 45 nA sigma), with the rings' input diodes next (27 nA). The steer's units are now 16 um long, where the current error of a unit falls with 1/L, and each group is down to 13 to 14 nA. Every ring mirror is now drawn in fingers of one size and one current, which also removed the bend that the narrow 0.5 um bias NMOS put into each ring's curve. The input diodes, two fingers a ring, are now the largest group at 28 nA, because one diode's threshold sets the current of every stage of its ring.
 
-| Figure at tt | Before the resize (CI run of commit 8d95b59) | Now (CI run of commit af9a468) |
+| Figure at tt | Before the resize (CI run of commit 8d95b59) | Now (CI run of commit 2e8b43a) |
 |---|---|---|
 | INL, nominal die (%) | 0.26 | 0.12 |
 | INL over 8 mismatch samples (%) | 0.32 to 0.95 | 0.10 to 0.41 |
@@ -56,7 +56,7 @@ The model (model/) reduces the channel to its two rings and their counters. Each
 | Figure (model) | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | SNDR, +-1.0 uA 10 Hz sine, FS = 1 kHz, 4000 samples (dB) | 59.9 | 53.1 | 52.6 | at least 40, stretch 50 |
-| peak location error on a 100 mV/s scan (mV) | 0.001 | 0.006 | 0.003 | at most 10 |
+| peak location error on a 100 mV/s scan (mV) | 0.006 | 0.008 | 0.008 | at most 10 |
 | agreement with the transistors at +-1.0 uA (%) | 0.19 | 0.13 | 0.11 | at most 2 |
 | estimated noise, referred to I_cell, 0.25 to 500 Hz (nA rms) | 0.94 | 0.97 | 0.88 | reported |
 | mismatch offset, sigma of 3 samples (nA) | 52.8 | 59.4 | 49.7 | reported |
@@ -79,18 +79,18 @@ Records too long for CI run on the model with `make model-records`, which first 
 
 ## Wake-up and sampling
 
-In power-down two NMOS clamps hold CE and WE at VSS, so RE follows CE through Rs and Cdl relaxes to zero through Rs and the clamps, with a time constant near 50 us. The wake therefore starts from the same state whatever the cell did before. When PD falls, the clamps open, bias, V_WE and OP1 start, and the rings are enabled. OP1's Cf is shorted through 100 kohm, so OP1 follows V_in at CE. WE floats, OP2 is parked with G preset at its zero-current operating point, and Ms and EI_ref are off. WEN rises about 4.5 us later (4.35 to 4.84 us at ff, tt and ss), once V_WE has settled: OP2 closes the WE loop, EI_ref and Ms start together, and the rings get their currents. RDY rises from a second timer started at WEN, about 23 us later (22.7 to 24.7 us at ff, tt and ss). It opens the Cf switch and each ring's filter bypass. Any PD pulse, however short, clears both timers through a latch in seq that holds them empty for at least 0.4 us, so the sequence runs again from the start.
+In power-down two NMOS clamps hold CE and WE at VSS, so RE follows CE through Rs and Cdl relaxes to zero through Rs and the clamps, with a time constant near 50 us. The wake therefore starts from the same state whatever the cell did before. When PD falls, the clamps open, bias, V_WE and OP1 start, and the rings are enabled. OP1's Cf is shorted through 100 kohm, so OP1 follows V_in at CE. WE floats, OP2 is parked with G preset at its zero-current operating point, and Ms and EI_ref are off. WEN rises about 4.5 us later (4.35 to 4.85 us at ff, tt and ss), once V_WE has settled: OP2 closes the WE loop, EI_ref and Ms start together, and the rings get their currents. RDY rises from a second timer started at WEN, about 23 us later (22.7 to 24.7 us at ff, tt and ss). It opens the Cf switch and each ring's filter bypass. Any PD pulse, however short, clears both timers through a latch in seq that holds them empty for at least 0.4 us, so the sequence runs again from the start.
 
 FS rising edges are numbered from 1 after PD falls. The window from edge k to edge k+1 is presented as CODE at edge k+2. VALID rises on the first window that starts after both ring counters have left reset, as seen through a synchronizer in the FS domain, and after BLANKING windows (0 by default). It stays high until PD rises. With both rings running from WEN, VALID rises at edge 5 with window 3, which at FS = 20 kHz starts 100 us after the release.
 
-With +-1.2 uA switched on at the WE pin as WEN rises, the differential frequency comes within 0.5% of its settled value in 48.4 us at tt, 48.2 us at ss and 51.6 us at ff after PD falls (CI run of commit af9a468, extracted core). Each figure is the worst of four runs: both polarities, each from the operating point that power-down leaves (PD high at time zero, so CE and WE clamped to VSS) and from every electrode and Cdl set to 0 V. The runs are listed below.
+With +-1.2 uA switched on at the WE pin as WEN rises, the differential frequency comes within 0.5% of its settled value in 48.8 us at tt, 48.6 us at ss and 50.8 us at ff after PD falls (CI run of commit 2e8b43a, extracted core). Each figure is the worst of four runs: both polarities, each from the operating point that power-down leaves (PD high at time zero, so CE and WE clamped to VSS) and from every electrode and Cdl set to 0 V. The runs are listed below.
 
 | Start | Current | tt | ss | ff |
 |---|---|---|---|---|
-| power-down state | +1.2 uA | 47.9 us | 47.9 us | 51.6 us |
-| power-down state | -1.2 uA | 46.1 us | 46.0 us | 46.6 us |
-| electrodes and Cdl at 0 V | +1.2 uA | 48.4 us | 48.1 us | 50.8 us |
-| electrodes and Cdl at 0 V | -1.2 uA | 46.4 us | 46.1 us | 46.5 us |
+| power-down state | +1.2 uA | 48.76 us | 48.64 us | 50.58 us |
+| power-down state | -1.2 uA | 46.06 us | 46.05 us | 46.62 us |
+| electrodes and Cdl at 0 V | +1.2 uA | 47.58 us | 48.15 us | 50.82 us |
+| electrodes and Cdl at 0 V | -1.2 uA | 46.36 us | 46.15 us | 46.52 us |
 
 A floating electrode carries no net faradaic current, so at rest the cell current can begin only once WE is held. What sets the figure is the WE loop's step at WEN: the charge that reaches Cdl before OP2 and Ms take the new current returns through Rs Cdl, and the WE current undershoots near 20 us after WEN. The long Ms units need a large swing of G for that step, so V_cell moves by up to 5 mV after WEN at -1.2 uA (tt). The host should wake the channel with V_in at rest (V_in = V_WE), ramp at the scan rate, and discard codes from the first 55 us after PD falls. At FS = 20 kHz the first valid window starts 100 us after the release, well after that.
 
@@ -113,7 +113,7 @@ The WE loop swept at seven cell potentials from -0.7 to +0.8 V (run ms_sweep of 
 
 ## Power
 
-The active power of both supplies is 47.8 uW at tt (worst of -1.2, 0 and +1.2 uA, CI run of commit af9a468). Each block's supply pin has its own ammeter in the power testbench, which gives the split below at the worst point.
+The active power of both supplies is 47.95 uW at tt (worst of -1.2, 0 and +1.2 uA, CI run of commit 2e8b43a). Each block's supply pin has its own ammeter in the power testbench, which gives the split below at the worst point.
 
 | Block | Supply | Power at I_cell = -1.2 uA (uW) |
 |---|---|---|
@@ -121,12 +121,12 @@ The active power of both supplies is 47.8 uW at tt (worst of -1.2, 0 and +1.2 uA
 | op2 | AVDD | 4.62 |
 | bias | AVDD | 3.72 |
 | steer | AVDD | 21.26 |
-| cco | DVDD | 9.82 |
+| cco | DVDD | 9.92 |
 | seq | DVDD | 0.00 |
 | lvlshift (PD, WEN and RDY) | both | 0.00 |
-| total | | 47.84 |
+| total | | 47.95 |
 
-The steer is the largest block, because it sources EI_ref into WE and both ring currents from AVDD. Its share falls to 17.3 uW at 0 and 13.3 uW at +1.2 uA, where the total is 44.1 and 39.9 uW. In power-down the analog blocks draw 0.27, 0.32 and 2.32 nA at tt, ss and ff.
+The steer is the largest block, because it sources EI_ref into WE and both ring currents from AVDD. Its share falls to 17.3 uW at 0 and 13.3 uW at +1.2 uA, where the total is 44.0 and 39.9 uW. In power-down the analog blocks draw 0.27, 0.28 and 2.27 nA at tt, ss and ff (ipd).
 
 ![power](power_tt.png)
 
@@ -157,32 +157,32 @@ signoff/cco.toml runs DRC with KLayout's deck and Magic's full rules. Neither ch
 ## Results
 
 <!-- results table: generated by doc/results.py from signoff's spec/values.csv -->
-Figures of CI run of commit af9a468. In chan, cco is simulated as extracted from its layout (Magic, capacitance only) and every other block from its schematic; signoff labels such a mixed run schematic. wake is the worst of four runs at each corner: +1.2 and -1.2 uA, each from the operating point that power-down leaves (CE and WE clamped to VSS) and from every electrode and Cdl set to 0 V.
+Figures of CI run of commit 2e8b43a. In chan, cco is simulated as extracted from its layout (Magic, capacitance only) and every other block from its schematic; signoff labels such a mixed run schematic. wake is the worst of four runs at each corner: +1.2 and -1.2 uA, each from the operating point that power-down leaves (CE and WE clamped to VSS) and from every electrode and Cdl set to 0 V.
 
 | Configuration | Row | Limit | Unit | tt | ss | ff | Other | Source | Status |
 |---|---|---|---|---|---|---|---|---|---|
 | chan | vcell_err | at most 10 | mV | 0.61 | 0.5056 | 0.6954 |  | schematic | met |
 | chan | span | at least 5 | MHz | 14.39 | 13.68 | 12.87 |  | schematic | met |
 | chan | span_mc | at least 5 over 8 samples | MHz |  |  |  | tt sample 1 14.11, tt sample 2 14.46, tt sample 3 14.17, tt sample 4 14.23, tt sample 5 14.31, tt sample 6 14.37, tt sample 7 14.34, tt sample 8 14.13 | schematic | met |
-| chan | inl | at most 1 | % | 0.1195 | 0.2185 | 0.2395 |  | schematic | met |
-| chan | inl_mc | at most 1 over 8 samples | % |  |  |  | tt sample 1 0.09688, tt sample 2 0.1836, tt sample 3 0.4061, tt sample 4 0.287, tt sample 5 0.2066, tt sample 6 0.2706, tt sample 7 0.2236, tt sample 8 0.1494 | schematic | met |
-| chan | sndr | at least 40 | dB | 59.87 | 53.08 | 52.61 |  | model | met |
-| chan | wake | at most 100 | us | 48.39 | 48.15 | 51.59 |  | schematic | met |
-| chan | ipd | at most 100 | nA | 0.2666 | 0.2865 | 2.266 |  | schematic | met |
-| chan | power | at most 80 | uW | 47.84 |  |  |  | schematic | met |
+| chan | inl | at most 1 | % | 0.1193 | 0.2183 | 0.2393 |  | schematic | met |
+| chan | inl_mc | at most 1 over 8 samples | % |  |  |  | tt sample 1 0.09682, tt sample 2 0.1833, tt sample 3 0.4059, tt sample 4 0.2876, tt sample 5 0.2067, tt sample 6 0.2704, tt sample 7 0.2234, tt sample 8 0.1489 | schematic | met |
+| chan | sndr | at least 40 | dB | 59.93 | 53.07 | 52.62 |  | model | met |
+| chan | wake | at most 100 | us | 48.76 | 48.64 | 50.82 |  | schematic | met |
+| chan | ipd | at most 100 | nA | 0.2666 | 0.2827 | 2.266 |  | schematic | met |
+| chan | power | at most 80 | uW | 47.95 |  |  |  | schematic | met |
 | chan | function_tt | at most 2 | LSB | 0 |  |  |  | schematic | met |
 | chan | function | at most 2 | LSB | 0 | 0 | 0 |  | schematic | met |
 | chan | pm_op1 | at least 45 | deg | 70.34 | 71.7 | 68.94 |  | schematic | met |
 | chan | pm_op2 | at least 45 | deg | 71.51 | 77.1 | 62.27 |  | schematic | met |
-| chan | model_agree | at most 2 | % | 0.1868 | 0.1318 | 0.1102 |  | model | met |
-| chan | peak | at most 10 | mV | 0.001433 | 0.006142 | 0.003212 |  | model | met |
+| chan | model_agree | at most 2 | % | 0.1893 | 0.1306 | 0.1097 |  | model | met |
+| chan | peak | at most 10 | mV | 0.006168 | 0.007949 | 0.008053 |  | model | met |
 | chan | logic_bench | at most 0 | count | 0 |  |  |  | RTL (Icarus) | met |
 | chan | logic_reset | at most 0 | count | 0 |  |  |  | RTL (Icarus) | met |
 | chan | flow_violations | at most 0 | count | 0 |  |  |  | stock flow | met |
 | chan | setup_slack | at least 0 | ns | 23.42 |  |  |  | stock flow | met |
 | chan | hold_slack | at least 0 | ns | 0.1135 |  |  |  | stock flow | met |
-| chan | inl_stretch | at most 0.3 | % | 0.1195 | 0.2185 | 0.2395 |  | schematic | stretch met |
-| chan | sndr_stretch | at least 50 | dB | 59.87 | 53.08 | 52.61 |  | model | stretch met |
+| chan | inl_stretch | at most 0.3 | % | 0.1193 | 0.2183 | 0.2393 |  | schematic | stretch met |
+| chan | sndr_stretch | at least 50 | dB | 59.93 | 53.07 | 52.62 |  | model | stretch met |
 | chan | ioffset | reported over 8 samples (sigma) | nA |  |  |  | tt, sigma of 8 samples 32.89 | schematic | reported |
 | chan | voffset | reported over 8 samples (sigma) | mV |  |  |  | tt, sigma of 8 samples 5.11 | schematic | reported |
 | chan | counter_power | reported | uW | 17 |  |  |  | stock flow | reported |
