@@ -288,7 +288,7 @@ last column names.
    * - W8
      - INL over 8 mismatch samples reached 0.95% against 0.26% on the nominal die, while sndr and the datasheet use the nominal fits only.
      - degrades inl_mc margin, sndr unmeasured on a mismatched die
-     - The device groups that set the spread were found one at a time over 8 fixed seeds (doc/mismatch.md, `make mismatch`). steer's PMOS mirror units and Ms family went to L = 16 um, and every ring mirror to fingers of one size and one current with the input diodes and bias branches common-centroid. INL over 8 samples is now 0.09 to 0.40% and the offset sigma 32.9 nA, so the 0.3% and 25 nA aims stay open (signoff/pending, mismatch_linearity). The model's worst SNDR over mismatch fits is not built yet (model_mismatch).
+     - The device groups that set the spread were found one at a time over 8 fixed seeds (doc/mismatch.md, `make mismatch`). steer's PMOS mirror units and Ms family went to L = 16 um, and every ring mirror to fingers of one size and one current with the input diodes and bias branches common-centroid. INL over 8 samples is now 0.10 to 0.41% and the offset sigma 32.9 nA, so the 0.3% and 25 nA aims stay open (signoff/pending, mismatch_linearity). The model's worst SNDR over mismatch fits is not built yet (model_mismatch).
      - transfer over 8 samples, CI run of commit 2e8b43a (inl_mc 0.41%, ioffset 32.9 nA). Group study, `make mismatch` on commit d4f2e8b's cells. The model over mismatch is not run yet.
    * - W9
      - model_agree compares the fits with a second run of the same chain at the same injection, so it shows interpolation error only.

@@ -18,7 +18,8 @@ ENCLOSURE_NM = 100   # licon.15
 
 
 def poly_contact_faults(layout, cell):
-    """Poly contacts that npc encloses by less than 0.1 um, or not at all."""
+    """Number of poly contacts, and the faults where npc encloses one by less
+    than 0.1 um or not at all."""
     def region(layer):
         return db.Region(cell.begin_shapes_rec(layout.layer(*layer)))
 
@@ -26,7 +27,7 @@ def poly_contact_faults(layout, cell):
     contacts = region(LICON) & region(POLY)
     short = npc.enclosing_check(contacts, ENCLOSURE_NM, False, db.Metrics.Euclidian)
     outside = contacts - npc
-    return short.count() + outside.count()
+    return contacts.count(), short.count() + outside.count()
 
 
 def one_contact(npc_half_um):
@@ -42,17 +43,15 @@ def one_contact(npc_half_um):
 
 
 def test_check_finds_short_and_missing_npc():
-    assert poly_contact_faults(*one_contact(0.185)) == 0
-    assert poly_contact_faults(*one_contact(0.18)) > 0
-    assert poly_contact_faults(*one_contact(None)) > 0
+    assert poly_contact_faults(*one_contact(0.185)) == (1, 0)
+    assert poly_contact_faults(*one_contact(0.18))[1] > 0
+    assert poly_contact_faults(*one_contact(None))[1] > 0
 
 
 def test_core_meets_licon_15():
     assert os.path.isfile(GDS), "draw the core first: make layout"
     layout = db.Layout()
     layout.read(GDS)
-    cell = layout.top_cell()
-    contacts = (db.Region(cell.begin_shapes_rec(layout.layer(*LICON)))
-                & db.Region(cell.begin_shapes_rec(layout.layer(*POLY))))
-    assert contacts.count() > 0
-    assert poly_contact_faults(layout, cell) == 0
+    contacts, faults = poly_contact_faults(layout, layout.top_cell())
+    assert contacts > 0
+    assert faults == 0
